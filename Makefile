@@ -9,8 +9,10 @@ PYTHON ?= python3
 CELLS := ducaz_bias ducaz_ota_main ducaz_ota_null ducaz_output_stage ducaz_switch ducaz_phase_driver ducaz_gain_network
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists test clean
-all: netlists sequencer
+.PHONY: all views netlists transfer test records clean
+all: views transfer
+
+views: netlists sequencer
 
 netlists: $(NETLISTS)
 
@@ -23,5 +25,22 @@ build/xschem/%.spice: xschem/%.sch
 
 -include rtl/sequencer.mk
 
+# Typical transfer of the whole macro
+transfer: views
+	signoff sim signoff/ducaz.toml transfer --corner tt
+
 clean:
 	rm -rf build
+
+# Tests and sign-off
+# Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 while
+# every failure is listed in signoff/pending.
+test: views
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/ducaz.toml
+
+# Recorded runs outside CI
+records: views
+	signoff sim signoff/ducaz.toml wake_forced --corner slow --samples 10 --at forced_to_vdd=0,1
+	signoff sim signoff/ducaz.toml late_vdd vdd_dropout --corner slow,fast
+	signoff sim signoff/ducaz.toml phase_driver_novddd --corner slow,fast

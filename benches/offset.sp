@@ -1,0 +1,16 @@
+* Ducaz residual offset
+.include fixture.spice
+
+* input at 0 V differential, common mode moved from 0 to 0.3 V between the windows
+vvdd vdd_src 0 {vdd}
+vsensp sensp_src 0 pwl(0 0 74u 0 79u 0.3)
+vsensn sensn_src 0 pwl(0 0 74u 0 79u 0.3)
+
+.option method=gear reltol=1e-5 vntol=1e-7
+.tran 20n 124.1u 0 20n
+.save v(xdut.inp) v(xdut.inn)
+.control
+run
+wrdata offset.txt v(xdut.inp)-v(xdut.inn)
+.endc
+.end

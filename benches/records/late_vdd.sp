@@ -1,0 +1,16 @@
+* Ducaz with VDD arriving 100 us after VDDD
+.include ../fixture.spice
+.param release=1u
+
+* VDDD, CLK and PD low from the start, VDD ramped from 100 us
+vvdd vdd_src 0 pwl(0 0 100u 0 105u {vdd})
+vsensp sensp_src 0 0.05
+vsensn sensn_src 0 0
+
+.option method=gear reltol=1e-4
+.tran 20n 205u 0 50n
+.control
+run
+wrdata late_vdd.txt v(out) v(ready)
+.endc
+.end
