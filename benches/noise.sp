@@ -4,14 +4,16 @@
 * The clocked circuit has no periodic noise analysis here, so each held
 * phase is run as a .noise estimate and the worse is taken.
 .control
+alter @vsensp[acmag]=1
 noise v(out) vsensp lin 1 1k 1k
-let phase1 = inoise_spectrum[0]
+let phase1 = inoise_spectrum
 set phase1_value = "$&phase1"
 
 alterparam phase=2
 reset
+alter @vsensp[acmag]=1
 noise v(out) vsensp lin 1 1k 1k
-let phase2 = inoise_spectrum[0]
+let phase2 = inoise_spectrum
 
 let phase1_nv_rthz = $phase1_value * 1e9
 let phase2_nv_rthz = phase2 * 1e9

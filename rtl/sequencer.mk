@@ -18,6 +18,8 @@ $(SEQUENCER_DIR)/n_ready: FORCE
 	@mkdir -p $(@D)
 	@echo $(SEQUENCER_N_READY) | cmp -s - $@ || echo $(SEQUENCER_N_READY) > $@
 
+# Synthesis script
+# read_slang reorders the module's ports, so the Verilog front end is used instead.
 SEQUENCER_SYNTH = \
   read_verilog -sv rtl/ducaz_sequencer.sv; \
   chparam -set N_READY $(SEQUENCER_N_READY) ducaz_sequencer; \
@@ -37,7 +39,6 @@ SEQUENCER_SYNTH = \
   write_verilog -noattr -noexpr $(SEQUENCER_DIR)/ducaz_sequencer.v
 
 # Synthesise to kit cells
-# read_slang reorders the module's ports, so the Verilog front end is used instead.
 $(SEQUENCER_DIR)/ducaz_sequencer.v: rtl/ducaz_sequencer.sv rtl/sequencer.mk $(SEQUENCER_DIR)/n_ready
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l $(SEQUENCER_DIR)/synth.log -p '$(SEQUENCER_SYNTH)'
@@ -58,10 +59,10 @@ $(SEQUENCER_DIR)/ducaz_sequencer.spice: $(SEQUENCER_DIR)/ducaz_sequencer.v
 	  /^    \./ { line = $$0; sub(/^ *\./, "", line); pin = line; sub(/\(.*/, "", pin); sub(/^[^(]*\(/, "", line); sub(/\),?$$/, "", line); \
 	    conn[pin] = net(line); if (conn[pin] ~ /^[0-9]/) { print "constant on " name > "/dev/stderr"; failed = 1 } next } \
 	  /^  \);/ { if (!(type in pins)) { print "no SPICE cell " type > "/dev/stderr"; failed = 1 } \
-	    count = split(pins[type], order, " "); out = "X" name; used = 0; \
+	    count = split(pins[type], order, " "); out = "X" name; \
 	    for (i = 1; i <= count; i++) { p = order[i]; \
 	      if (p == "VDD" || p == "VSS") out = out " " p; \
-	      else if (p in conn) { out = out " " conn[p]; used++ } \
+	      else if (p in conn) out = out " " conn[p]; \
 	      else out = out " " name "_" p "_open" } \
 	    for (p in conn) if (!index(pins[type] " ", " " p " ")) { print "pin " p " not on " type > "/dev/stderr"; failed = 1 } \
 	    print out " " type; cells++; next } \
@@ -72,7 +73,7 @@ $(SEQUENCER_DIR)/ducaz_sequencer.spice: $(SEQUENCER_DIR)/ducaz_sequencer.v
 	@echo "sequencer: $$(grep -c '^X' $@) cells in $@"
 
 # Run the behavioural bench
-sim-sequencer: $(SEQUENCER_DIR)/ducaz_sequencer.v
+sim-sequencer:
 	@mkdir -p $(SEQUENCER_DIR)
 	$(IVERILOG) -g2012 -Wall -Wno-timescale -o $(SEQUENCER_DIR)/sequencer_tb.vvp -s sequencer_tb \
 	  tb/sequencer_tb.sv tb/sequencer_lane.sv rtl/ducaz_sequencer.sv
@@ -87,6 +88,7 @@ sim-sequencer-reset: $(SEQUENCER_DIR)/ducaz_sequencer.v
 	@mkdir -p $(SEQUENCER_DIR)
 	sed 's/^module ducaz_sequencer(/module ducaz_sequencer_gates(/' $< > $(SEQUENCER_DIR)/ducaz_sequencer_gates.v
 	@{ $(IVERILOG) -g2012 -Wno-timescale -o $(SEQUENCER_DIR)/sequencer_reset_tb.vvp -s sequencer_reset_tb \
+	  -P sequencer_reset_tb.N_READY=$(SEQUENCER_N_READY) \
 	  tb/sequencer_reset_tb.sv rtl/ducaz_sequencer.sv $(SEQUENCER_DIR)/ducaz_sequencer_gates.v $(SEQUENCER_CELL_MODELS) 2>&1; \
 	  echo $$? > $(SEQUENCER_DIR)/sequencer_reset_tb.rc; } | grep -v 'sorry: ifnone with an edge-sensitive path' || true
 	@exit $$(cat $(SEQUENCER_DIR)/sequencer_reset_tb.rc)

@@ -2,10 +2,13 @@
 
 `timescale 1ns / 1ps
 
-module sequencer_reset_tb;
+module sequencer_reset_tb #(
+    parameter int N_READY = 8
+);
 
     localparam int HALF_PERIOD = 2000;
-    localparam int RUN_HALF_PERIODS = 36;
+    localparam int READY_HALF_PERIODS = 2 * (N_READY + 3) + 1;
+    localparam int RUN_HALF_PERIODS = READY_HALF_PERIODS + 13;
     localparam int FB_DELAY = 40;
 
     logic CLK = 1'b0;
@@ -22,7 +25,7 @@ module sequencer_reset_tb;
 
     string names [4] = '{"PHI1", "PHI2", "RST", "READY"};
 
-    ducaz_sequencer rtl (
+    ducaz_sequencer #(.N_READY(N_READY)) rtl (
         .CLK(CLK), .PD(PD), .BIAS_OK(BIAS_OK),
         .PHI1_FB(rtl_phi1_fb), .PHI2_FB(rtl_phi2_fb),
         .PHI1(rtl_out[0]), .PHI2(rtl_out[1]), .RST(rtl_out[2]), .READY(rtl_out[3])
@@ -85,7 +88,7 @@ module sequencer_reset_tb;
                 #(2 * HALF_PERIOD);
                 PD = 1'b0;
                 $display("reset: PD released");
-                #(23 * HALF_PERIOD);
+                #(READY_HALF_PERIODS * HALF_PERIOD);
                 if (rtl_out[3] !== 1'b1 || gates_out[3] !== 1'b1)
                     $display("reset: READY is not up in both netlists");
                 PD = 1'b1;

@@ -5,21 +5,14 @@
 .param period=4u n_ready=8
 
 * supply and inputs through their source impedance
-* Every source resistor carries a capacitor that puts its pole at 100 ps or more. Poles of
-* a few ps on a driven node (1 Ohm into the rail alone, 100 Ohm into the pins alone) stall
-* the step on the kit's cells at the slow and fast corners.
 vsupply supply 0 {vddd}
 rsupply supply vddd 1
-cdecap vddd 0 100p
 vclk clk_src 0 pulse(0 {vddd} 0 2n 2n {period/2-2n} {period})
 rclk clk_src clk 100
-cclk clk 0 1p
 vpd pd_src 0 pwl(0 {vddd} 2u {vddd} 2.002u 0)
 rpd pd_src pd 100
-cpd pd 0 1p
 vbias bias_src 0 pwl(0 0 5u 0 5.002u {vddd})
 rbias bias_src bias_ok 100
-cbias bias_ok 0 1p
 
 xseq clk pd bias_ok phi1_fb phi2_fb phi1 phi2 rst ready vddd 0 ducaz_sequencer
 
@@ -37,7 +30,9 @@ cready ready 0 20f
 bboth both 0 v=min(v(phi1), v(phi2))
 
 * Keep reltol at 1e-4 or tighter, because at 1e-3 the flops can lose their state on a clock edge.
-.option method=gear reltol=1e-4
+* cshunt puts 10 fF on every node, inside the cells too. With less, the step collapses now and
+* then on an input edge at any corner, while wire loads between the cells alone do not help.
+.option method=gear reltol=1e-4 cshunt=10f
 .save v(clk) v(phi1) v(phi2) v(rst) v(ready) v(both) i(vsupply)
 .tran 10n 56u 0 50n
 

@@ -1,0 +1,51 @@
+# Design notes
+
+Each note gives a failure met while the first cut was built, its cause and its fix. Figures are from the schematic, at the corner named, through `signoff sim signoff/ducaz.toml BENCH --corner CORNER`.
+
+## Bias
+
+**BIAS_OK high during the supply ramp.** With every node at zero, SENSE started low and BIAS_OK followed VDD before any current flowed, a false rise at 0.5 us at fast. The same clamp would have pulsed BIAS_OK at every release from power-down. SENSE is now held high in power-down, a series NMOS (MKICKEN) opens the kick path, a 96 fF cap_cmim ties SENSE to VDD, and the long pull-up device sits on the VDD side so that SENSE carries little capacitance.
+
+**Kick overshoot.** A 1u/1u kick device gave a 6.5 times current overshoot at wake-up. A 0.5u/8u device brings it to 2.6 times, settled within 10% after about 1 us (`bias_op`, tt).
+
+**Reference current outside the start-up window.** At 1.00 uA a unit at tt, the fast corner gave 1.38 uA and mismatch samples crossed the 40% window of the start-up row. The unit is set to 0.935 uA at tt, and the core NMOS pair is 4 um long, which cuts the current sigma from 4.5% to 2.3%.
+
+**Fold sinks out of saturation at fast.** At the VBN unit density the fold sinks needed 0.30 to 0.34 V at fast (105 C, 38% more current), which left no room for the main output at 0.6 V. The sinks now run from an internal diode at a quarter of that density, so VBN feeds only devices inside the bias.
+
+**Fold nodes rising at fast.** A single-diode VCN pushed the fold nodes to 0.5 V at fast. VCN now comes from a cascode replica over a triode device, so the fold voltage tracks the sink's saturation voltage over the corners.
+
+## Amplifiers
+
+**Null alpha did not follow the aux width.** The aux pair runs in weak inversion, where gm follows current rather than width. Alpha is set by the aux tail current instead (0.3 uA, a w=2u l=12.5u source).
+
+**Low main mirror pole.** Mirror loads of 26u/8u put the mirror pole near 2.6 MHz and held the unity-gain frequency at 4.5 MHz. Loads of 13u/4u raise it to 5.7 MHz with 2.5 pF to ground (`ota_main`, tt), at about 0.2 mV more raw offset.
+
+## Output stage and phase driver
+
+**VDDD detector current.** A PMOS with its gate on VDDD stays on against a 3.0 to 3.6 V source, and a single device would need about 1500 um of length for 10 nA. Two diodes in series gave 2 nA at fast, but NOVDDD reached only 0.75 V in 50 us at slow. One diode and the gated PMOS, both 0.3u/50u, give 14 to 20 nA at fast and reach 1.9 V within 5 us at slow.
+
+**Interlock tie.** With both latches forced on, the symmetric cross-coupled NOR pair rang in lockstep, the operating point failed silently and the forced state was lost. The phi1 request now also blocks PHI2, so phi1 wins a tie and the operating point converges.
+
+**Non-overlap.** With no gap between the inputs, line feedback alone gave 0.9 ns of non-overlap, and less between the PHI and PHIB lines. A third NOR input with a delayed release raises it to 4.7 to 6.6 ns (`phase_driver`, slow to fast).
+
+**Early feedback.** PHI1_FB taken from PHI1B fell 0.5 ns before PHI1 crossed half supply. It is taken from PHI1 itself.
+
+## Sequencer
+
+**Ports reordered.** read_slang moved RST to the second port of the synthesised module. The Makefile reads the RTL with `read_verilog -sv`.
+
+**SPICE writer.** Yosys' write_spice orders a cell's pins as its Liberty does and writes no supplies, so the gate netlist is written from the Verilog netlist in the kit's SPICE pin order, with checks for ports, pins and constants.
+
+**Duplicated clear gate.** abc built one clear gate for every flop. `opt_merge` after abc merges them.
+
+**Flops lose state at reltol 1e-3.** In a toggle test the kit flops toggled on the falling edge and at reset release. Every bench that carries the sequencer runs at reltol 1e-4 or tighter.
+
+**Forced flops in the RTL bench.** An edge-triggered reset keeps forced flop values until the next edge, so the power-up case could not show the hazard. The outputs are gated with the clear level itself, and the bench keeps BIAS_OK low across clock edges in that case.
+
+## Benches
+
+**Timestep too small at clock edges.** The macro benches stopped with "timestep too small" a few tens of picoseconds into a clock or PD edge, at a place that moved with any change of options. Tighter tolerances, gmin, rshunt, trap or Euler integration, smoothed edges and rail decoupling did not cure it, and `cshunt` did. The macro benches therefore run with a small capacitance on every node (see the bench options).
+
+**Noise bench input.** ngspice's .noise needs an AC magnitude on its input source, which the stability bench must not have. The noise bench sets it with `alter` before each run.
+
+**ngspice measures.** A `.meas` with `when` cannot take another measure as its threshold, a `.meas ... param` fails once a `.control` section calls `run`, and every analysis hides the vectors of the one before. The benches keep such results in `.control` variables.
