@@ -6,6 +6,13 @@
 * source impedances
 rvdd vdd_src vdd 1
 rvddd vddd_src vddd 1
+
+* Decouple both supply pins as the chip's supply grid does, and put 5 fF on
+* every node. Without both, ngspice's step collapses at the clock edges and
+* at the sequencer's reset release, where the kit flops regenerate.
+cdecvdd vdd 0 100p
+cdecvddd vddd 0 100p
+.option cshunt=5f
 rsensp sensp_src sensp 10
 rsensn sensn_src sensn 10
 rref ref_src ref 100

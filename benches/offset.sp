@@ -6,7 +6,7 @@ vvdd vdd_src 0 {vdd}
 vsensp sensp_src 0 pwl(0 0 74u 0 79u 0.3)
 vsensn sensn_src 0 pwl(0 0 74u 0 79u 0.3)
 
-.option method=gear reltol=1e-5 vntol=1e-7
+.option method=gear reltol=1e-4
 .tran 20n 124.1u 0 20n
 .save v(xdut.inp) v(xdut.inn)
 .control

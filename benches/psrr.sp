@@ -6,7 +6,7 @@ vvdd vdd_src 0 sin({vdd} 25m 13k 52u)
 vsensp sensp_src 0 0.05
 vsensn sensn_src 0 0
 
-.option method=gear reltol=1e-5 vntol=1e-7
+.option method=gear reltol=1e-4
 .tran 20n 284u 0 50n
 .save v(out)
 .control

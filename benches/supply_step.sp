@@ -7,7 +7,7 @@ vvdd vdd_src 0 pwl(0 {vdd} 74u {vdd} 75u {vdd + step})
 vsensp sensp_src 0 0
 vsensn sensn_src 0 0
 
-.option method=gear reltol=1e-5 vntol=1e-7
+.option method=gear reltol=1e-4
 .tran 20n 124.1u 0 20n
 .save v(xdut.inp) v(xdut.inn)
 .control

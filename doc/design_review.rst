@@ -39,15 +39,17 @@ second reading of the plan added the sequencer case at the end of the table.
        and Cn1 to Cn2 (S7, S8) while S4 and S6 hold the other plates at VAZ,
        so all four capacitors start at VAZ. The bias enable follows PD
        directly, overlapping the synchroniser.
-     - ``wake`` bench at every corner; ``make wake-forced`` at the slow
-       corner with the hold capacitors forced to 0 V and to VDD.
+     - ``wake`` bench at every corner; ``wake_forced`` bench of
+       ``make records``, at the slow corner on the offset row's ten
+       samples with the hold capacitors forced to 0 V and to VDD.
    * - 3
      - READY counted clock cycles only. With VDDD and CLK present and VDD
        100 us late, READY rose while OUT was still at 0 V, and stayed high
        through a VDD dropout.
      - Breaks the READY clause of the wake-up row in a mode no row runs.
      - BIAS_OK, shifted to VDDD, clears the sequencer and drops READY.
-     - ``make late-vdd``: VDD 100 us after VDDD, then a 20 us dropout.
+     - ``late_vdd`` and ``vdd_dropout`` benches of ``make records``, VDD
+       100 us after VDDD and a 20 us VDD dropout, at slow and fast.
    * - 4
      - With VDD up and VDDD absent, a cross-coupled level shifter keeps its
        power-up state. An enable that comes up high draws the active
@@ -55,8 +57,8 @@ second reading of the plan added the sequencer case at the end of the table.
      - Degrades the power-down current and the hold state.
      - Every level shifter settles to the power-down state without VDDD,
        and a NOR interlock on the VDD side keeps PHI1 and PHI2 apart.
-     - ``make no-vddd``: VDDD at 0 V, VDD ramped, latch states forced both
-       ways, at the slow and fast corners.
+     - ``phase_driver_novddd`` bench of ``make records``: VDDD at 0 V, VDD
+       ramped, latch states forced both ways, at slow and fast.
    * - 5
      - A stopped clock freezes one phase, and at 105 C switch leakage moves
        a held capacitor by about 25 mV/ms while READY stays high.
