@@ -7,12 +7,14 @@
 rvdd vdd_src vdd 1
 rvddd vddd_src vddd 1
 
-* Decouple both supply pins as the chip's supply grid does, and put 5 fF on
-* every node. Without both, ngspice's step collapses at the clock edges and
-* at the sequencer's reset release, where the kit flops regenerate.
+* Decouple both supply pins as the chip's supply grid does, put 10 fF on
+* every node and 1 TOhm from every node to ground. Without them, ngspice's
+* step collapses at clock edges and at the sequencer's reset release, where
+* the kit flops regenerate, and the operating point in power-down fails on
+* some mismatch samples.
 cdecvdd vdd 0 100p
 cdecvddd vddd 0 100p
-.option cshunt=5f
+.option cshunt=10f rshunt=1e12
 rsensp sensp_src sensp 10
 rsensn sensn_src sensn 10
 rref ref_src ref 100

@@ -54,6 +54,7 @@ module sequencer_tb;
             $display("case %s: ok", name);
         else
             $display("case %s: %0d failed checks", name, found);
+        $display("%s_failures = %0d", name, found);
     endtask
 
     // Move to a point inside the high or the low half of the clock
