@@ -51,7 +51,35 @@ While PD is high, and while BIAS_OK is low, the sequencer holds both phases low 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (no layout is drawn yet), taken from one whole sign-off run, `signoff run signoff/ducaz.toml` in a fresh clone through `.ci/run`. Each row holds over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and the offset rows over ten fixed-seed mismatch samples at each corner. The macro benches run the sequencer as transistors of the kit's standard cells.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Residual input offset of the auto-zero amplifier, untrimmed, worst of a fixed-seed mismatch run, extracted core | at most 100 | 21.095 | uV | fast sample 9 | 5.153 | 21.095 | met on the schematic |
+| Residual input offset, stretch goal, same conditions | at most 25 | 21.095 | uV | fast sample 9 | 5.153 | 21.095 | met on the schematic (stretch) |
+| Power-down release until the output stays within 2 mV of its final value | at most 60 | 24.387 | us | fast | 23.473 | 24.387 | met on the schematic |
+| Time of the READY rise less the settling time | at least 0 | 17.614 | us | fast | 17.614 | 18.529 | met on the schematic |
+| Rejection of a 13 kHz, 50 mVpp tone on VDD, referred to the input, extracted core | at least 40 | 77.257 | dB | slow | 77.257 | 78.699 | met on the schematic |
+| Change of the settled offset after a 100 mV supply step | at most 20 | 0.2792 | uV | tt | 0.061 | 0.2792 | met on the schematic |
+| Active current from VDD and VDDD | at most 200 | 77.566 | uA | tt | 77.566 | 77.566 | met on the schematic |
+| Power-down current from VDD and VDDD | at most 1000 | 567.05 | nA | fast | 67.16 | 567.05 | met on the schematic |
+| Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 | 3.0717 | mV | tt | 3.0717 | 3.0717 | met on the schematic |
+| Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 |  | mV |  |  |  | not measured |
+| Phase margin of the gain-20 loop with the switches held in phase 1 | at least 45 | 87.944 | deg | fast | 87.944 | 88.549 | met on the schematic |
+| Phase margin of the gain-20 loop with the switches held in phase 2 | at least 45 | 71.455 | deg | tt | 71.455 | 75.036 | met on the schematic |
+| Bias start-up from every node at zero to 90% of its final current | at most 10 | 1.145 | us | slow | 0.91021 | 1.145 | met on the schematic |
+| Model against transistors, nominal residual, as a fraction of the larger of 20% and 3 uV | at most 1 |  | fraction of band |  |  |  | not measured |
+| Model against transistors, 5 mV threshold shift on one main-pair device | at most 1 |  | fraction of band |  |  |  | not measured |
+| Model against transistors, 5 mV threshold shift on one null-pair device | at most 1 |  | fraction of band |  |  |  | not measured |
+| Input noise at 1 kHz, a .noise estimate of the frozen phase | at most 60 | 120.25 | nV/rtHz | fast | 94.883 | 120.25 | missed on the schematic (stretch) |
+| Self-checking sequencer bench around the reference model, power-down in mid-count included | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Outputs that are unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Violations after detailed routing in the kit's stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Power-up with PD held low and the flops starting in the READY state: READY waits for the whole count | at most 0 | 0 | failures | tt | 0 | 0 | met |
+
+The transfer row has no figure at the slow corner because ngspice stopped there with "timestep too small". The model and flow rows wait for parts that are not built yet. The input noise is a .noise estimate with the switches held in each phase, and the worse phase is printed. Block figures, such as the 8.2 fF on the null output node against its 10 fF target (`ota_null` bench, tt, schematic), are in the design notes.
 
 ## Building and testing
 

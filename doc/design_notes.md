@@ -49,3 +49,32 @@ Each note gives a failure met while the first cut was built, its cause and its f
 **Noise bench input.** ngspice's .noise needs an AC magnitude on its input source, which the stability bench must not have. The noise bench sets it with `alter` before each run.
 
 **ngspice measures.** A `.meas` with `when` cannot take another measure as its threshold, a `.meas ... param` fails once a `.control` section calls `run`, and every analysis hides the vectors of the one before. The benches keep such results in `.control` variables.
+
+**Step collapse in mismatch samples and at slow.** With 5 fF on every node, three of ten typical-corner offset samples still failed, two at the power-down operating point and one at a clock edge. With 10 fF and 1 TOhm on every node all thirty offset samples run, but the transfer bench still stops at 136 us at the slow corner, so that row has no slow figure and stays open. Note that the 10 fF also lands on the null output node, so the macro benches see about 18 fF there against the 8.2 fF of the schematic, which makes their residual offset pessimistic.
+
+## Block figures
+
+These come from the block benches through `signoff sim signoff/ducaz.toml BENCH --corner CORNER`, on the schematic.
+
+| Figure | Bench | tt | slow | fast |
+|---|---|---|---|---|
+| Null output node capacitance, target at most 10 fF (fF) | ota_null | 8.21 | 8.59 | 7.85 |
+| Null primary gm (uS), alpha | ota_null | 33.0, 9.95 | 31.3, 10.0 | 36.0, 9.90 |
+| Null DC gain, worst over VAZ +-100 mV (dB) | ota_null | 86.8 | 87.4 | 86.9 |
+| Main primary gm (uS), alpha | ota_main | 94.4, 10.06 | 89.3, 10.06 | 102.7, 10.06 |
+| Main gain at 0.75 V out (dB) | ota_main | 81.3 | 82.0 | 80.2 |
+| Main unity-gain frequency, 2.5 pF to ground (MHz) | ota_main | 5.73 | 5.43 | 6.19 |
+| Output stage quiescent current (uA) | output_stage | 41.1 | 41.1 | 41.2 |
+| Bias current (uA), VAZ (V) | bias_op | 7.98, 1.117 | 6.08, 1.120 | 10.78, 1.149 |
+| Phase driver worst line delay (ns), non-overlap (ns) | phase_driver | 10.7, 5.5 | 11.7, 4.7 | 11.1, 6.6 |
+| Switch pedestal on 0.9 pF at 1.1 V (uV) | switch | -94 | | |
+
+The raw offset sigma from a ten-sample fixed-seed mismatch run at tt is 1.37 mV for the main OTA and 1.17 mV for the null OTA (thirty samples: 1.01 mV and 0.91 mV).
+
+## Simulation time
+
+The whole macro with the sequencer as transistors costs 8.6 s of CPU per clock period in the supply bench and 15 s in the transfer bench at the typical corner (ngspice's own analysis time in the CI run), against the 3 s budgeted. The whole sign-off spent 2538 s in its specification check on 8 cores, and the CI run took about 44 minutes in all, over the 30 minutes aimed at. The thirty offset samples take about half of it. Running the sequencer through d_cosim in the offset bench is the planned remedy.
+
+## Recorded cases
+
+RECORDS
