@@ -625,10 +625,11 @@ C {lab_pin.sym} 2980 3380 0 0 {name=l446 lab=BIAS_OK}
 C {lab_pin.sym} 3020 3410 0 0 {name=l447 lab=VSS}
 C {lab_pin.sym} 3020 3380 0 0 {name=l448 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 3380 0 0 {name=MP_bokb l=0.4u w=0.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3320 3350 0 0 {name=l449 lab=VDD}
+T {on VDDD, so BIAS_OK_L reads low when VDD is lost} 3340 3330 0 0 0.15 0.15 {}
+C {lab_pin.sym} 3320 3350 0 0 {name=l449 lab=VDDD}
 C {lab_pin.sym} 3280 3380 0 0 {name=l450 lab=BIAS_OK}
 C {lab_pin.sym} 3320 3410 0 0 {name=l451 lab=bokb}
-C {lab_pin.sym} 3320 3380 0 0 {name=l452 lab=VDD}
+C {lab_pin.sym} 3320 3380 0 0 {name=l452 lab=VDDD}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3600 3380 0 0 {name=MN_bok l=0.45u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 3350 0 0 {name=l453 lab=BIAS_OK_L}
 C {lab_pin.sym} 3580 3380 0 0 {name=l454 lab=bokb}

@@ -28,6 +28,8 @@ Each note gives a failure met while the first cut was built, its cause and its f
 
 **Non-overlap.** With no gap between the inputs, line feedback alone gave 0.9 ns of non-overlap, and less between the PHI and PHIB lines. A third NOR input with a delayed release raises it to 4.7 to 6.6 ns (`phase_driver`, slow to fast).
 
+**READY high through a VDD dropout.** In the recorded dropout run at fast, READY stayed at VDDD while VDD was lost. BIAS_OK_L was made by an inverter on VDD followed by one on VDDD, so with VDD gone the first stage's output sat low and BIAS_OK_L read high. Both stages of the BIAS_OK shift now run on VDDD, so the loss of VDD reads as a loss of BIAS_OK and clears the sequencer.
+
 **Early feedback.** PHI1_FB taken from PHI1B fell 0.5 ns before PHI1 crossed half supply. It is taken from PHI1 itself.
 
 ## Sequencer
