@@ -55,16 +55,16 @@ Every figure below is from the schematic (no layout is drawn yet), taken from on
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual input offset of the auto-zero amplifier, untrimmed, worst of a fixed-seed mismatch run, extracted core | at most 100 | 21.095 | uV | fast sample 9 | 5.153 | 21.095 | met on the schematic |
-| Residual input offset, stretch goal, same conditions | at most 25 | 21.095 | uV | fast sample 9 | 5.153 | 21.095 | met on the schematic (stretch) |
-| Power-down release until the output stays within 2 mV of its final value | at most 60 | 24.387 | us | fast | 23.473 | 24.387 | met on the schematic |
+| Residual input offset of the auto-zero amplifier, untrimmed, worst of a fixed-seed mismatch run, extracted core | at most 100 |  | uV |  |  |  | not measured |
+| Residual input offset, stretch goal, same conditions | at most 25 |  | uV |  |  |  | not measured (stretch) |
+| Power-down release until the output stays within 2 mV of its final value | at most 60 | 24.388 | us | fast | 23.473 | 24.388 | met on the schematic |
 | Time of the READY rise less the settling time | at least 0 | 17.614 | us | fast | 17.614 | 18.529 | met on the schematic |
-| Rejection of a 13 kHz, 50 mVpp tone on VDD, referred to the input, extracted core | at least 40 | 77.257 | dB | slow | 77.257 | 78.699 | met on the schematic |
-| Change of the settled offset after a 100 mV supply step | at most 20 | 0.2792 | uV | tt | 0.061 | 0.2792 | met on the schematic |
+| Rejection of a 13 kHz, 50 mVpp tone on VDD, referred to the input, extracted core | at least 40 |  | dB |  |  |  | not measured |
+| Change of the settled offset after a 100 mV supply step | at most 20 | 0.3022 | uV | fast | 0.0495 | 0.3022 | met on the schematic |
 | Active current from VDD and VDDD | at most 200 | 77.566 | uA | tt | 77.566 | 77.566 | met on the schematic |
-| Power-down current from VDD and VDDD | at most 1000 | 567.05 | nA | fast | 67.16 | 567.05 | met on the schematic |
+| Power-down current from VDD and VDDD | at most 1000 | 567.03 | nA | fast | 67.146 | 567.03 | met on the schematic |
 | Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 | 3.0717 | mV | tt | 3.0717 | 3.0717 | met on the schematic |
-| Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 |  | mV |  |  |  | not measured |
+| Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 | 7.6592 | mV | slow | 1.239 | 7.6592 | missed on the schematic |
 | Phase margin of the gain-20 loop with the switches held in phase 1 | at least 45 | 87.944 | deg | fast | 87.944 | 88.549 | met on the schematic |
 | Phase margin of the gain-20 loop with the switches held in phase 2 | at least 45 | 71.455 | deg | tt | 71.455 | 75.036 | met on the schematic |
 | Bias start-up from every node at zero to 90% of its final current | at most 10 | 1.145 | us | slow | 0.91021 | 1.145 | met on the schematic |
@@ -79,7 +79,7 @@ Every figure below is from the schematic (no layout is drawn yet), taken from on
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Power-up with PD held low and the flops starting in the READY state: READY waits for the whole count | at most 0 | 0 | failures | tt | 0 | 0 | met |
 
-The transfer row has no figure at the slow corner because ngspice stopped there with "timestep too small". The model and flow rows wait for parts that are not built yet. The input noise is a .noise estimate with the switches held in each phase, and the worse phase is printed. Block figures, such as the 8.2 fF on the null output node against its 10 fF target (`ota_null` bench, tt, schematic), are in the design notes.
+In this run ngspice stopped with "timestep too small" in one of the thirty offset samples (fast, sample 7) and in the typical 13 kHz tone run, so those two rows have no value at that point, and the transfer row misses at slow by 2.7 mV at the lowest output. The model and flow rows wait for parts that are not built yet. The input noise is a .noise estimate with the switches held in each phase, and the worse phase is printed. Block figures, such as the 8.2 fF on the null output node against its 10 fF target (`ota_null` bench, tt, schematic), are in the design notes.
 
 ## Building and testing
 

@@ -52,7 +52,7 @@ Each note gives a failure met while the first cut was built, its cause and its f
 
 **ngspice measures.** A `.meas` with `when` cannot take another measure as its threshold, a `.meas ... param` fails once a `.control` section calls `run`, and every analysis hides the vectors of the one before. The benches keep such results in `.control` variables.
 
-**Step collapse in mismatch samples and at slow.** With 5 fF on every node, three of ten typical-corner offset samples still failed, two at the power-down operating point and one at a clock edge. With 10 fF and 1 TOhm on every node all thirty offset samples run, but the transfer bench still stops at 136 us at the slow corner, so that row has no slow figure and stays open. Note that the 10 fF also lands on the null output node, so the macro benches see about 18 fF there against the 8.2 fF of the schematic, which makes their residual offset pessimistic.
+**Step collapse in mismatch samples and at slow.** With 5 fF on every node, three of ten typical-corner offset samples still failed, two at the power-down operating point and one at a clock edge. With 10 fF and 1 TOhm on every node the failures became rare but did not vanish, and where they land moves with any change of the circuit. In the last CI run one of thirty offset samples (fast, sample 7) and the typical 13 kHz tone run stopped, so those rows stay open. Note that the 10 fF also lands on the null output node, so the macro benches see about 18 fF there against the 8.2 fF of the schematic, which makes their residual offset pessimistic.
 
 ## Block figures
 
@@ -75,7 +75,7 @@ The raw offset sigma from a ten-sample fixed-seed mismatch run at tt is 1.37 mV 
 
 ## Simulation time
 
-The whole macro with the sequencer as transistors costs 8.6 s of CPU per clock period in the supply bench and 15 s in the transfer bench at the typical corner (ngspice's own analysis time in the CI run), against the 3 s budgeted. The whole sign-off spent 2538 s in its specification check on 8 cores, and the CI run took about 44 minutes in all, over the 30 minutes aimed at. The thirty offset samples take about half of it. Running the sequencer through d_cosim in the offset bench is the planned remedy.
+The whole macro with the sequencer as transistors costs 8.6 s of CPU per clock period in the supply bench and 15 s in the transfer bench at the typical corner (ngspice's own analysis time in the CI run), against the 3 s budgeted. The whole sign-off spent 2332 to 2538 s in its specification check on 8 cores, and a CI run took about 40 to 44 minutes in all, over the 30 minutes aimed at. The thirty offset samples take about half of it. Running the sequencer through d_cosim in the offset bench is the planned remedy.
 
 ## Recorded cases
 
