@@ -79,4 +79,12 @@ The whole macro with the sequencer as transistors costs 8.6 s of CPU per clock p
 
 ## Recorded cases
 
-RECORDS
+These runs hold cases that no row holds. `make records` runs them, and their results are kept here, failures too.
+
+| Case | Run | Result |
+|---|---|---|
+| VDDD at 0 V, VDD ramped, latch states forced both ways | `phase_driver_novddd`, slow and fast, block bench | every shifter settles to the power-down state, PHI1 and PHI2 never both high, worst I(VDD) 0.83 nA at slow and 2.7 nA at fast |
+| VDD 20 us dropout while awake, READY must stay low until OUT settles | `vdd_dropout`, fast, macro, before the BIAS_OK fix | failed: READY stayed at VDDD (1.32 V at 64 us) through the dropout; fixed in the phase driver, see above |
+| VDD 20 us dropout, after the BIAS_OK fix | `vdd_dropout`, slow and fast | not finished in this session |
+| VDD 100 us after VDDD | `late_vdd`, slow and fast | not finished in this session |
+| Hold capacitors forced to 0 V and to VDD at power-up | `wake_forced`, slow, ten mismatch samples | not run yet; the offset row's worst slow sample is sample 9 (21.1 uV) |
