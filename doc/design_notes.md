@@ -75,7 +75,7 @@ The raw offset sigma from a ten-sample fixed-seed mismatch run at tt is 1.37 mV 
 
 ## Simulation time
 
-The whole macro with the sequencer as transistors costs 8.6 s of CPU per clock period in the supply bench and 15 s in the transfer bench at the typical corner (ngspice's own analysis time in the CI run), against the 3 s budgeted. The whole sign-off spent 2332 to 2538 s in its specification check on 8 cores, and a CI run took about 40 to 44 minutes in all, over the 30 minutes aimed at. The thirty offset samples take about half of it. Running the sequencer through d_cosim in the offset bench is the planned remedy.
+The whole macro with the sequencer as transistors costs 8.6 s of CPU per clock period in the supply bench and 15 s in the transfer bench at the typical corner (ngspice's own analysis time in the CI run), against the 3 s budgeted. The whole sign-off spent 2149 to 2538 s in its specification check on 8 cores, and a CI run took 36 to 44 minutes in all (2158 s for the last one), over the 30 minutes aimed at. The thirty offset samples take about half of it. Running the sequencer through d_cosim in the offset bench is the planned remedy.
 
 ## Recorded cases
 
