@@ -1,7 +1,7 @@
 * Ducaz bench fixture
 
 .include ../spice/ducaz.spice
-.param release=2u
+.param release=2u plant=0
 
 * source impedances
 rvdd vdd_src vdd 1
@@ -21,8 +21,12 @@ rref ref_src ref 100
 rclk clk_src clk 100
 rpd pd_src pd 100
 
+* Plant a known input offset between the SENSP pin and R3 (readback check, 0 V otherwise).
+* The bench reads SENSP on the pin side, so the planted source counts as macro error.
+vplant sensp sensp_dut dc {plant}
+
 * macro and its loads
-xdut vdd vddd 0 sensp sensn ref clk pd out ready ducaz
+xdut vdd vddd 0 sensp_dut sensn ref clk pd out ready ducaz
 cload out 0 5p
 cready ready 0 5f
 

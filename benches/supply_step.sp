@@ -9,9 +9,9 @@ vsensn sensn_src 0 0
 
 .option method=gear reltol=1e-4
 .tran 20n 124.1u 0 20n
-.save v(xdut.inp) v(xdut.inn)
+.save v(out) v(ref) v(sensp) v(sensn) v(xdut.inp) v(xdut.inn)
 .control
 run
-wrdata supply_step.txt v(xdut.inp)-v(xdut.inn)
+wrdata supply_step.txt v(out)-v(ref) v(sensp)-v(sensn) v(xdut.inp)-v(xdut.inn)
 .endc
 .end

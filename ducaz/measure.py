@@ -8,6 +8,9 @@ from pathlib import Path
 import numpy as np
 
 
+GAIN = 20.0
+
+
 class MeasureError(Exception):
     pass
 
@@ -71,6 +74,16 @@ def residual(time, value, windows, period):
     """Offsets averaged over whole periods in each window, and the worse of them by magnitude."""
     offsets = [window_mean(time, value, *whole_periods(start, stop, period)) for start, stop in windows]
     return offsets, max(offsets, key=abs)
+
+
+def input_error(output_error, sense, gain=GAIN):
+    """Error of OUT - REF against gain times SENSP - SENSN, referred to the macro's input."""
+    return (output_error - gain * sense) / gain
+
+
+def amplifier_share(amplifier_input, gain=GAIN):
+    """Input-referred output error that an average V(INP) - V(INN) causes through the noise gain."""
+    return -(gain + 1) / gain * amplifier_input
 
 
 def moving_mean(time, value, period, times):
@@ -143,12 +156,12 @@ def _windows(text):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ducaz.measure")
     commands = parser.add_subparsers(dest="command", required=True)
-    offset = commands.add_parser("offset", help="residual offset of V(INP) - V(INN)")
-    offset.add_argument("file")
+    offset = commands.add_parser("offset", help="input-referred offset of the macro from OUT")
+    offset.add_argument("file", help="OUT - REF, SENSP - SENSN and V(INP) - V(INN), three wrdata columns")
     offset.add_argument("--windows", type=_windows, required=True)
     offset.add_argument("--period", type=float, default=4e-6)
-    shift = commands.add_parser("shift", help="change of the offset between two windows")
-    shift.add_argument("file")
+    shift = commands.add_parser("shift", help="change of the macro's offset between two windows")
+    shift.add_argument("file", help="OUT - REF, SENSP - SENSN and V(INP) - V(INN), three wrdata columns")
     shift.add_argument("--windows", type=_windows, required=True)
     shift.add_argument("--period", type=float, default=4e-6)
     wake = commands.add_parser("wake", help="settling of OUT and READY after release")
@@ -167,19 +180,27 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
+        if args.command in ("offset", "shift"):
+            time, (output_error, sense, amplifier_input) = read_waveform(args.file, columns=3)
+            error = input_error(output_error, sense)
+            offsets, worst = residual(time, error, args.windows, args.period)
+            amplifier, _ = residual(time, amplifier_input, args.windows, args.period)
         if args.command == "offset":
-            time, (value,) = read_waveform(args.file)
-            offsets, worst = residual(time, value, args.windows, args.period)
-            for number, one in enumerate(offsets, 1):
+            for number, (one, inputs) in enumerate(zip(offsets, amplifier), 1):
                 print(f"window{number}_uv = {one * 1e6:.4f}")
+                print(f"window{number}_amplifier_uv = {inputs * 1e6:.4f}")
+                print(f"window{number}_network_uv = {(one - amplifier_share(inputs)) * 1e6:.4f}")
+            worse = offsets.index(worst)
+            print(f"amplifier_uv = {amplifier[worse] * 1e6:.4f}")
+            print(f"network_uv = {(worst - amplifier_share(amplifier[worse])) * 1e6:.4f}")
             print(f"residual_uv = {abs(worst) * 1e6:.4f}")
         elif args.command == "shift":
-            time, (value,) = read_waveform(args.file)
             if len(args.windows) != 2:
                 raise MeasureError("a shift takes exactly two windows, before and after")
-            (before, after), _ = residual(time, value, args.windows, args.period)
+            before, after = offsets
             print(f"offset_before_uv = {before * 1e6:.4f}")
             print(f"offset_after_uv = {after * 1e6:.4f}")
+            print(f"amplifier_shift_uv = {(amplifier[1] - amplifier[0]) * 1e6:.4f}")
             print(f"offset_shift_uv = {abs(after - before) * 1e6:.4f}")
         elif args.command == "wake":
             time, (out, ready) = read_waveform(args.file, columns=2)

@@ -44,15 +44,50 @@ def test_worse_window_picked_in_both_orders(first, second):
     assert worst == pytest.approx(-45e-6, abs=0.5e-6)
 
 
+def macro_columns(offset, sense, amplifier_input, time):
+    """OUT - REF, SENSP - SENSN and V(INP) - V(INN) of a macro with the given input-referred offset."""
+    ripple = 2e-3 * np.sin(2 * np.pi * time / PERIOD)
+    return 20 * (sense + offset) + ripple, np.full_like(time, sense), amplifier_input + 0.1 * ripple
+
+
+@pytest.mark.parametrize("offset", [42e-6, -42e-6])
+@pytest.mark.parametrize("sense", [0.0, 0.05])
+def test_macro_offset_from_out_with_sign(tmp_path, capsys, offset, sense):
+    time = np.linspace(0, 130e-6, 26001)
+    path = write(tmp_path / "offset.txt", time, *macro_columns(offset, sense, 3e-6, time))
+    assert measure.main(["offset", str(path), "--windows", "50e-6:70e-6,100e-6:120e-6"]) == 0
+    printed = capsys.readouterr().out
+    window = float(printed.split("window1_uv = ")[1].split()[0])
+    assert window == pytest.approx(offset * 1e6, abs=0.2)
+    assert f"residual_uv = {abs(offset) * 1e6:.4f}" in printed
+    assert "amplifier_uv = 3.0000" in printed
+
+
+def test_network_share_is_the_rest(tmp_path, capsys):
+    # 10 uV at the amplifier's input costs 10.5 uV at the macro's input through the noise gain of 21.
+    time = np.linspace(0, 130e-6, 26001)
+    path = write(tmp_path / "offset.txt", time, *macro_columns(-30e-6, 0.0, 10e-6, time))
+    assert measure.main(["offset", str(path), "--windows", "50e-6:70e-6,100e-6:120e-6"]) == 0
+    printed = capsys.readouterr().out
+    assert float(printed.split("network_uv = ")[1].split()[0]) == pytest.approx(-19.5, abs=0.05)
+
+
 def test_command_prints_magnitude_of_worse_window(tmp_path, capsys):
     time = np.linspace(0, 130e-6, 13001)
-    value = np.where(time < 85e-6, 10e-6, -30e-6)
-    path = write(tmp_path / "offset.txt", time, value)
+    error = np.where(time < 85e-6, 10e-6, -30e-6)
+    path = write(tmp_path / "offset.txt", time, 20 * error, np.zeros_like(time), np.zeros_like(time))
     assert measure.main(["offset", str(path), "--windows", "50e-6:70e-6,100e-6:120e-6"]) == 0
     printed = capsys.readouterr().out
     assert "window1_uv = 10.0000" in printed
     assert "window2_uv = -30.0000" in printed
     assert "residual_uv = 30.0000" in printed
+
+
+def test_two_column_offset_file_fails(tmp_path, capsys):
+    time, value = chopped(20e-6)
+    path = write(tmp_path / "offset.txt", time, value)
+    assert measure.main(["offset", str(path), "--windows", "50e-6:70e-6,100e-6:120e-6"]) == 1
+    assert "expected 6 finite numbers" in capsys.readouterr().err
 
 
 def test_partial_period_is_dropped():
@@ -65,8 +100,8 @@ def test_partial_period_is_dropped():
 
 def test_shift_between_windows(tmp_path, capsys):
     time = np.linspace(0, 130e-6, 13001)
-    value = np.where(time < 85e-6, 12e-6, 4e-6)
-    path = write(tmp_path / "step.txt", time, value)
+    error = np.where(time < 85e-6, 12e-6, 4e-6)
+    path = write(tmp_path / "step.txt", time, 20 * error + 20 * 0.01, np.full_like(time, 0.01), np.zeros_like(time))
     assert measure.main(["shift", str(path), "--windows", "50e-6:70e-6,100e-6:120e-6"]) == 0
     assert "offset_shift_uv = 8.0000" in capsys.readouterr().out
 
@@ -88,7 +123,7 @@ def test_short_line_fails():
 
 def test_truncated_waveform_fails(tmp_path, capsys):
     time, value = chopped(20e-6, stop=90e-6)
-    path = write(tmp_path / "cut.txt", time, value)
+    path = write(tmp_path / "cut.txt", time, 20 * value, np.zeros_like(time), np.zeros_like(time))
     with pytest.raises(measure.MeasureError, match="truncated"):
         measure.residual(time, value, [(50e-6, 70e-6), (100e-6, 120e-6)], PERIOD)
     assert measure.main(["offset", str(path), "--windows", "50e-6:70e-6,100e-6:120e-6"]) == 1
