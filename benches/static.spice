@@ -26,7 +26,7 @@ rref ref_src ref 100
 xbias vdd 0 en enb vbp vcp vcn vbn vaz bias_ok ducaz_bias
 xcore vdd 0 inp inn mout vaz vbp vcp vcn vbn phi1 phi1b phi2 phi2b phi1 phi1b phi2 phi2b rst rstb ducaz_core
 xout vdd 0 mout stage vbp enb ducaz_output_stage
-vbreak out stage dc 0 ac 1
+vbreak out stage dc 0
 xnet sensp sensn ref inp inn out 0 ducaz_gain_network
 cload out 0 5p
 
@@ -37,9 +37,11 @@ xwmout mout 0 cparasitic C=10f
 xwout out 0 cparasitic C=30f
 xwvaz vaz 0 cparasitic C=50f
 
-* Tie the open hold capacitors to VAZ through 1 TOhm, noiseless, so that the
-* operating point exists. The tie is far below every frequency of interest.
-rtiecm1 xcore.cm1 vaz 1e12 noisy=0
-rtiecm2 xcore.cm2 vaz 1e12 noisy=0
-rtiecn1 xcore.cn1 vaz 1e12 noisy=0
-rtiecn2 xcore.cn2 vaz 1e12 noisy=0
+* Tie the open hold capacitors to VAZ through 1 GOhm, noiseless, so that the
+* operating point exists. At 105 C the open switches leak enough to pull a node
+* tied through 1 TOhm to near 3 V, so 1 GOhm is used. It holds the node within
+* about 10 mV of VAZ and puts the tie's pole at about 26 Hz, below every sweep.
+rtiecm1 xcore.cm1 vaz 1e9 noisy=0
+rtiecm2 xcore.cm2 vaz 1e9 noisy=0
+rtiecn1 xcore.cn1 vaz 1e9 noisy=0
+rtiecn2 xcore.cn2 vaz 1e9 noisy=0
