@@ -63,8 +63,11 @@ module ducaz_sequencer #(
     // Gate the outputs with the clear itself
     // The clear level, not only the flops, forces the safe state, so the outputs
     // are safe at once and whatever state the flops powered up in.
+    // Hold phi1 through the reset period as well
+    // S3 then ties the null output to the shorted Cn1 and Cn2 at VAZ, so the
+    // null output does not rail before the first phi1.
     assign RST   = clear | ~running;
-    assign PHI1  = ~clear & running & CLK & ~PHI2_FB;
+    assign PHI1  = ~clear & (~running | CLK) & ~PHI2_FB;
     assign PHI2  = ~clear & running & ~CLK & ~PHI1_FB;
     assign READY = ~clear & done;
 

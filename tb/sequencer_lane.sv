@@ -78,7 +78,7 @@ module sequencer_lane #(
     // Compare every output with the model in mid phase
     always @(CLK) begin
         #(SAMPLE_DELAY);
-        compare("PHI1", PHI1, expect_running() && CLK && !hold_phi2_fb);
+        compare("PHI1", PHI1, clear === 1'b0 && (!expect_running() || CLK) && !hold_phi2_fb);
         compare("PHI2", PHI2, expect_running() && !CLK && !hold_phi1_fb);
         compare("RST", RST, !expect_running());
         compare("READY", READY, expect_ready());
