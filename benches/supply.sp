@@ -9,6 +9,7 @@ vsensn sensn_src 0 0
 * The clock runs through power-down, so its switching current is counted.
 .option method=gear reltol=1e-4
 .tran 20n 52.1u 0 50n
+.save i(vvdd) i(vvddd)
 .meas tran ipd_vdd avg i(vvdd) from=8u to=16u
 .meas tran ipd_vddd avg i(vvddd) from=8u to=16u
 .meas tran ion_vdd avg i(vvdd) from=44u to=52u

@@ -8,6 +8,7 @@ vsensn sensn_src 0 pwl(0 0 60u 0 61u 0 72u 0 73u 0 84u 0 85u 0 96u 0 97u 0.3 108
 
 .option method=gear reltol=1e-4
 .tran 20n 144.05u 0 50n
+.save v(out) v(ref) v(sensp) v(sensn)
 
 * error against REF + 20 (SENSP - SENSN) at the pins, over the last clock period of each point
 .meas tran error1 avg par('v(out) - v(ref) - 20*(v(sensp) - v(sensn))') from=56u to=60u

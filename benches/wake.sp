@@ -7,9 +7,15 @@ vsensn sensn_src 0 0
 
 .option method=gear reltol=1e-4
 .tran 20n 102u 0 50n
-.save v(out) v(ready)
+.save v(out) v(ready) v(xdut.xcore.nout) v(xdut.vaz)
 .control
 run
 wrdata wake.txt v(out) v(ready)
+
+* null output against VAZ through reset and the first phases
+let nout_offset = abs(v(xdut.xcore.nout) - v(xdut.vaz))
+meas tran nout_excursion max nout_offset from=4u to=26u
+let nout_excursion_mv = nout_excursion * 1e3
+print nout_excursion_mv
 .endc
 .end
