@@ -72,20 +72,20 @@ C {lab_pin.sym} 760 250 0 0 {name=l33 lab=TAIL}
 C {lab_pin.sym} 720 280 0 0 {name=l34 lab=INN}
 C {lab_pin.sym} 760 310 0 0 {name=l35 lab=FOLDR}
 C {lab_pin.sym} 760 280 0 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1060 280 0 0 {name=MAUXTAIL l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {one bias unit} 1100 220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 280 0 0 {name=MAUXTAIL l=4u w=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {two bias units} 1100 220 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1080 250 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 1040 280 0 0 {name=l38 lab=VBP}
 C {lab_pin.sym} 1080 310 0 0 {name=l39 lab=AUXTAIL}
 C {lab_pin.sym} 1080 280 0 0 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1380 280 0 0 {name=MAUXP l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {a tenth of the primary width at a tenth of its current, so alpha tracks} 1420 220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1380 280 0 0 {name=MAUXP l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {a fifth of the primary width at a fifth of its current, so alpha tracks} 1420 220 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1400 250 0 0 {name=l41 lab=AUXTAIL}
 C {lab_pin.sym} 1360 280 0 0 {name=l42 lab=AUXP}
 C {lab_pin.sym} 1400 310 0 0 {name=l43 lab=FOLDL}
 C {lab_pin.sym} 1400 280 0 0 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 280 0 0 {name=MAUXN l=1u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {a tenth of the primary width at a tenth of its current, so alpha tracks} 1740 220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 280 0 0 {name=MAUXN l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {a fifth of the primary width at a fifth of its current, so alpha tracks} 1740 220 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1720 250 0 0 {name=l45 lab=AUXTAIL}
 C {lab_pin.sym} 1680 280 0 0 {name=l46 lab=AUXN}
 C {lab_pin.sym} 1720 310 0 0 {name=l47 lab=FOLDR}

@@ -27,12 +27,12 @@ C {lab_pin.sym} 880 -150 0 0 {name=l6 lab=VBP}
 C {lab_pin.sym} 920 -120 0 0 {name=l7 lab=OUT}
 C {lab_pin.sym} 920 -150 0 0 {name=l8 lab=VDD}
 T {Miller compensation} 600 50 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CC model=cap_cmim w=39u l=39u m=1 spiceprefix=X}
-T {about 2.3 pF, GBW 7 MHz with 100 uS} 640 150 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=CC model=cap_cmim w=30u l=30u m=1 spiceprefix=X}
+T {about 1.35 pF, GBW 11 MHz with 100 uS, so a step has settled before phi2 opens} 640 150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 600 170 0 0 {name=l9 lab=IN}
 C {lab_pin.sym} 600 230 0 0 {name=l10 lab=cc_mid}
-C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RZ w=1u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {about 5.3 kOhm, puts the zero in the left half plane} 940 150 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 900 200 0 0 {name=RZ w=1u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {about 10.5 kOhm, puts the zero in the left half plane near the unity-gain frequency} 940 150 0 0 0.15 0.15 {}
 C {lab_pin.sym} 900 170 0 0 {name=l11 lab=cc_mid}
 C {lab_pin.sym} 900 230 0 0 {name=l12 lab=OUT}
 T {power-down} 600 400 0 0 0.3 0.3 {}

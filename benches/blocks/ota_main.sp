@@ -23,11 +23,11 @@ vauxn auxn vaz 0
 xdut vdda 0 inp inn auxp auxn out vbp vcp vcn vbn ducaz_ota_main
 vout out 0 dc {vout} ac 0
 
-* second copy for the unity-gain frequency, 2.5 pF to ground, DC held through a choke
+* second copy for the unity-gain frequency into the Miller capacitance, DC held through a choke
 xgbw vddl 0 inp inn auxp auxn outg vbp vcp vcn vbn ducaz_ota_main
 vheld held 0 {vout}
 lheld held outg 1e9
-cload outg 0 2.5p
+cload outg 0 1.35p
 
 * output stage gate load on VBP
 xvbpload vbp vddl cparasitic C=1.06p
@@ -53,7 +53,7 @@ ac lin 1 10 10
 let result = real(i(vout))
 set gm_p = "$&result"
 
-* unity-gain frequency into 2.5 pF
+* unity-gain frequency into the Miller capacitance
 ac dec 20 100k 100meg
 meas ac gbw_hz when vdb(outg)=0
 set gbw_hz = "$&gbw_hz"
