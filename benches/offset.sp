@@ -1,5 +1,7 @@
 * Ducaz residual offset
 .include fixture.spice
+* sequencer in d_cosim
+.include ../spice/ducaz_sequencer_cosim.spice
 
 * input at 0 V differential, common mode moved from 0 to 0.3 V between the windows
 vvdd vdd_src 0 {vdd}

@@ -1,5 +1,7 @@
 * Ducaz rejection of a 13 kHz supply tone
 .include fixture.spice
+* sequencer in d_cosim
+.include ../spice/ducaz_sequencer_cosim.spice
 
 * 25 mV amplitude from 52 us, fitted over three tone periods
 vvdd vdd_src 0 sin({vdd} 25m 13k 52u)

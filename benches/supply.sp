@@ -1,5 +1,7 @@
 * Ducaz supply current
 .include fixture.spice
+* sequencer on transistors
+.include ../build/sequencer/ducaz_sequencer.spice
 .param release=20u
 
 vvdd vdd_src 0 {vdd}

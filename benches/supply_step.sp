@@ -1,5 +1,7 @@
 * Ducaz offset shift after a supply step
 .include fixture.spice
+* sequencer in d_cosim
+.include ../spice/ducaz_sequencer_cosim.spice
 
 * step by 100 mV toward the middle of the 3.0 to 3.6 V range
 .param step={vdd < 3.45 ? 0.1 : -0.1}

@@ -1,5 +1,7 @@
 * Ducaz gain-20 transfer
 .include fixture.spice
+* sequencer in d_cosim
+.include ../spice/ducaz_sequencer_cosim.spice
 
 * four inputs at each sense common mode, 12 us each from 48 us
 vvdd vdd_src 0 {vdd}

@@ -1,5 +1,7 @@
 * Ducaz wake-up from power-down
 .include fixture.spice
+* sequencer on transistors
+.include ../build/sequencer/ducaz_sequencer.spice
 
 vvdd vdd_src 0 {vdd}
 vsensp sensp_src 0 0.05

@@ -11,7 +11,7 @@ VVP ?= vvp
 
 .PHONY: sequencer sim-sequencer sim-sequencer-reset FORCE
 
-sequencer: $(SEQUENCER_DIR)/ducaz_sequencer.v $(SEQUENCER_DIR)/ducaz_sequencer.spice
+sequencer: $(SEQUENCER_DIR)/ducaz_sequencer.v $(SEQUENCER_DIR)/ducaz_sequencer.spice $(SEQUENCER_DIR)/sequencer_cosim.vvp
 
 # Rebuild when N_READY changes
 $(SEQUENCER_DIR)/n_ready: FORCE
@@ -71,6 +71,19 @@ $(SEQUENCER_DIR)/ducaz_sequencer.spice: $(SEQUENCER_DIR)/ducaz_sequencer.v
 	@grep -q "^\.subckt ducaz_sequencer CLK PD BIAS_OK PHI1_FB PHI2_FB PHI1 PHI2 RST READY VDD VSS$$" $@.tmp || { echo "bad port order in $@"; exit 1; }
 	@mv $@.tmp $@
 	@echo "sequencer: $$(grep -c '^X' $@) cells in $@"
+
+# Compile the gate netlist for d_cosim
+# The ngspice shim maps d_cosim's pins onto the top module's ports by direction and
+# order, so the top must keep one input and one output vector. The kit models' note on
+# ifnone paths is dropped, as in the reset test.
+$(SEQUENCER_DIR)/sequencer_cosim.vvp: tb/sequencer_cosim.v $(SEQUENCER_DIR)/ducaz_sequencer.v
+	@{ $(IVERILOG) -g2012 -Wno-timescale -o $@.tmp -s sequencer_cosim $^ $(SEQUENCER_CELL_MODELS) 2>&1; \
+	  echo $$? > $@.rc; } | grep -v 'sorry: ifnone with an edge-sensitive path' || true
+	@rc=$$(cat $@.rc); rm -f $@.rc; exit $$rc
+	@grep -q '^ *\.port_info 0 /INPUT 5 "inputs";$$' $@.tmp && grep -q '^ *\.port_info 1 /OUTPUT 4 "outputs";$$' $@.tmp \
+	  || { echo "sequencer_cosim needs one 5-bit input and one 4-bit output"; exit 1; }
+	@mv $@.tmp $@
+	@echo "sequencer: d_cosim design in $@"
 
 # Run the behavioural bench
 sim-sequencer:

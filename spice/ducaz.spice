@@ -1,13 +1,11 @@
 * Ducaz macro
 
 .include ducaz_core.spice
-.include ../build/sequencer/ducaz_sequencer.spice
 
 .subckt ducaz VDD VDDD VSS SENSP SENSN REF CLK PD OUT READY
 
 * bias and phases
 xbias VDD VSS EN ENB VBP VCP VCN VBN VAZ BIAS_OK ducaz_bias
-xseq CLK PD BIAS_OK_L PHI1_FB PHI2_FB PHI1_L PHI2_L RST_L READY VDDD VSS ducaz_sequencer
 xdrv VDD VDDD VSS PD PHI1_L PHI2_L RST_L BIAS_OK PHI1 PHI1B PHI2 PHI2B PHI1R PHI1RB PHI2R PHI2RB
 + RST RSTB EN ENB PHI1_FB PHI2_FB BIAS_OK_L ducaz_phase_driver
 
@@ -23,4 +21,10 @@ xwinn INN VSS cparasitic C=20f
 xwmout MOUT VSS cparasitic C=10f
 xwout OUT VSS cparasitic C=30f
 xwvaz VAZ VSS cparasitic C=50f
+
+* sequencer
+* The deck includes one of its two netlists, transistors or d_cosim. The instance is
+* placed after every analog block to give the analog devices the same mismatch draws
+* with either netlist, because ngspice draws mismatch in netlist order.
+xseq CLK PD BIAS_OK_L PHI1_FB PHI2_FB PHI1_L PHI2_L RST_L READY VDDD VSS ducaz_sequencer
 .ends ducaz

@@ -1,5 +1,7 @@
 * Ducaz with VDD arriving 100 us after VDDD
 .include ../fixture.spice
+* sequencer on transistors
+.include ../../build/sequencer/ducaz_sequencer.spice
 .param release=1u
 
 * VDDD, CLK and PD low from the start, VDD ramped from 100 us

@@ -1,5 +1,7 @@
 * Ducaz wake-up with the hold capacitors forced
 .include ../fixture.spice
+* sequencer on transistors
+.include ../../build/sequencer/ducaz_sequencer.spice
 .param forced_to_vdd=0
 
 * hold capacitors start at 0 V or at VDD, then power-down and release as usual
