@@ -44,3 +44,4 @@ records: views
 	signoff sim signoff/ducaz.toml wake_forced --corner slow --samples 10 --at forced_to_vdd=0,1
 	signoff sim signoff/ducaz.toml late_vdd vdd_dropout --corner slow,fast
 	signoff sim signoff/ducaz.toml phase_driver_novddd --corner slow,fast
+	signoff sim signoff/ducaz.toml mismatch_cosim mismatch_gates --corner tt --schematic --samples 2
