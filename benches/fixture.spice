@@ -7,14 +7,10 @@
 rvdd vdd_src vdd 1
 rvddd vddd_src vddd 1
 
-* Decouple both supply pins as the chip's supply grid does, put 10 fF on
-* every node and 1 TOhm from every node to ground. Without them, ngspice's
-* step collapses at clock edges and at the sequencer's reset release, where
-* the kit flops regenerate, and the operating point in power-down fails on
-* some mismatch samples.
+* supply decoupling of the chip's grid
 cdecvdd vdd 0 100p
 cdecvddd vddd 0 100p
-.option cshunt=10f rshunt=1e12
+
 rsensp sensp_src sensp 10
 rsensn sensn_src sensn 10
 rref ref_src ref 100
@@ -24,6 +20,11 @@ rpd pd_src pd 100
 * Plant a known input offset between the SENSP pin and R3 (readback check, 0 V otherwise).
 * The bench reads SENSP on the pin side, so the planted source counts as macro error.
 vplant sensp sensp_dut dc {plant}
+
+* Start the power-down operating point with OUT at ground, where the network
+* holds it while the output stage is off. From the default guess Newton drives
+* the rppd string far outside its model's range and the operating point fails.
+.nodeset v(out)=0
 
 * macro and its loads
 xdut vdd vddd 0 sensp_dut sensn ref clk pd out ready ducaz

@@ -10,9 +10,9 @@ vsensn sensn_src 0 0
 
 .option method=gear reltol=1e-4
 .tran 20n 181u 0 50n
-.meas tran ready_in_dropout_v max v(ready) from=62u to=80u
 .control
 run
+meas tran ready_in_dropout_v max v(ready) from=62u to=80u
 wrdata vdd_dropout.txt v(out) v(ready)
 .endc
 .end
