@@ -21,10 +21,12 @@ rpd pd_src pd 100
 * The bench reads SENSP on the pin side, so the planted source counts as macro error.
 vplant sensp sensp_dut dc {plant}
 
-* Start the power-down operating point with OUT at ground, where the network
-* holds it while the output stage is off. From the default guess Newton drives
-* the rppd string far outside its model's range and the operating point fails.
-.nodeset v(out)=0
+* Start the operating point from the power-down state. From the default guess
+* Newton drives the weakly held OUT, INN and INP, and with them the rppd strings,
+* far outside the model's range, and the operating point fails with NaN.
+.nodeset v(out)=0 v(xdut.inn)=0 v(xdut.inp)=0.024 v(xdut.mout)=0
+.nodeset v(xdut.vbp)={vdd} v(xdut.vcp)={vdd} v(xdut.vbn)=0 v(xdut.vcn)=0 v(xdut.vaz)=0
+.nodeset v(xdut.xbias.refn)=0 v(xdut.xbias.sense)={vdd}
 
 * macro and its loads
 xdut vdd vddd 0 sensp_dut sensn ref clk pd out ready ducaz

@@ -1,7 +1,7 @@
 * Ducaz supply current
 .include fixture.spice
-* sequencer on transistors
-.include ../build/sequencer/ducaz_sequencer.spice
+* sequencer on transistors, 10 fF on each logic node against step stalls at the flops' edges
+.include ../build/sequencer/ducaz_sequencer_shunted.spice
 .param release=20u
 
 vvdd vdd_src 0 {vdd}

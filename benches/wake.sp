@@ -1,7 +1,7 @@
 * Ducaz wake-up from power-down
 .include fixture.spice
-* sequencer on transistors
-.include ../build/sequencer/ducaz_sequencer.spice
+* sequencer on transistors, 10 fF on each logic node against step stalls at the flops' edges
+.include ../build/sequencer/ducaz_sequencer_shunted.spice
 
 vvdd vdd_src 0 {vdd}
 vsensp sensp_src 0 0.05

@@ -11,7 +11,7 @@ VVP ?= vvp
 
 .PHONY: sequencer sim-sequencer sim-sequencer-reset FORCE
 
-sequencer: $(SEQUENCER_DIR)/ducaz_sequencer.v $(SEQUENCER_DIR)/ducaz_sequencer.spice $(SEQUENCER_DIR)/sequencer_cosim.vvp
+sequencer: $(SEQUENCER_DIR)/ducaz_sequencer.v $(SEQUENCER_DIR)/ducaz_sequencer.spice $(SEQUENCER_DIR)/sequencer_cosim.vvp $(SEQUENCER_DIR)/ducaz_sequencer_shunted.spice
 
 # Rebuild when N_READY changes
 $(SEQUENCER_DIR)/n_ready: FORCE
@@ -84,6 +84,14 @@ $(SEQUENCER_DIR)/sequencer_cosim.vvp: tb/sequencer_cosim.v $(SEQUENCER_DIR)/duca
 	  || { echo "sequencer_cosim needs one 5-bit input and one 4-bit output"; exit 1; }
 	@mv $@.tmp $@
 	@echo "sequencer: d_cosim design in $@"
+
+# Load every logic node for the macro benches that keep the sequencer on transistors
+# With only their own capacitance, the kit flops stall ngspice's step at clock edges
+# and at the clear's release. 10 fF on every node of the logic alone cures it, where
+# the kit cells' extracted capacitance does not.
+$(SEQUENCER_DIR)/ducaz_sequencer_shunted.spice: $(SEQUENCER_DIR)/ducaz_sequencer.spice rtl/logic_shunt.py
+	$(PYTHON) rtl/logic_shunt.py $(SEQUENCER_CELL_SPICE) $< 10f > $@.tmp
+	@mv $@.tmp $@
 
 # Run the behavioural bench
 sim-sequencer:

@@ -1,6 +1,6 @@
 * Sequencer gate netlist on transistors
 .lib cornerMOSlv.lib mos_tt
-.include build/sequencer/ducaz_sequencer.spice
+.include build/sequencer/ducaz_sequencer_shunted.spice
 .param vddd=1.2
 .param period=4u n_ready=8
 
@@ -30,9 +30,9 @@ cready ready 0 20f
 bboth both 0 v=min(v(phi1), v(phi2))
 
 * Keep reltol at 1e-4 or tighter, because at 1e-3 the flops can lose their state on a clock edge.
-* cshunt puts 10 fF on every node, inside the cells too. With less, the step collapses now and
-* then on an input edge at any corner, while wire loads between the cells alone do not help.
-.option method=gear reltol=1e-4 cshunt=10f
+* The netlist carries 10 fF on every logic node, inside the cells too. With less, the step
+* collapses at clock edges at every corner.
+.option method=gear reltol=1e-4
 .save v(clk) v(phi1) v(phi2) v(rst) v(ready) v(both) i(vsupply)
 .tran 10n 56u 0 50n
 

@@ -1,7 +1,7 @@
 * Ducaz with VDD arriving 100 us after VDDD
 .include ../fixture.spice
-* sequencer on transistors
-.include ../../build/sequencer/ducaz_sequencer.spice
+* sequencer on transistors, 10 fF on each logic node against step stalls at the flops' edges
+.include ../../build/sequencer/ducaz_sequencer_shunted.spice
 .param release=1u
 
 * VDDD, CLK and PD low from the start, VDD ramped from 100 us

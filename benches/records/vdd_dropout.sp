@@ -1,7 +1,7 @@
 * Ducaz through a 20 us VDD dropout
 .include ../fixture.spice
-* sequencer on transistors
-.include ../../build/sequencer/ducaz_sequencer.spice
+* sequencer on transistors, 10 fF on each logic node against step stalls at the flops' edges
+.include ../../build/sequencer/ducaz_sequencer_shunted.spice
 
 * awake from release at 2 us, VDD lost from 60 us to 80 us
 vvdd vdd_src 0 pwl(0 {vdd} 60u {vdd} 61u 0 80u 0 81u {vdd})

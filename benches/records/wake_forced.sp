@@ -1,7 +1,7 @@
 * Ducaz wake-up with the hold capacitors forced
 .include ../fixture.spice
-* sequencer on transistors
-.include ../../build/sequencer/ducaz_sequencer.spice
+* sequencer on transistors, 10 fF on each logic node against step stalls at the flops' edges
+.include ../../build/sequencer/ducaz_sequencer_shunted.spice
 .param forced_to_vdd=0
 
 * hold capacitors start at 0 V or at VDD, then power-down and release as usual
