@@ -7,6 +7,7 @@
 * supply and inputs through their source impedance
 vsupply supply 0 {vddd}
 rsupply supply vddd 1
+cdecvddd vddd 0 100p
 vclk clk_src 0 pulse(0 {vddd} 0 2n 2n {period/2-2n} {period})
 rclk clk_src clk 100
 vpd pd_src 0 pwl(0 {vddd} 2u {vddd} 2.002u 0)
