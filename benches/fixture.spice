@@ -11,6 +11,11 @@ rvddd vddd_src vddd 1
 cdecvdd vdd 0 100p
 cdecvddd vddd 0 100p
 
+* Tighten the truncation error control from ngspice's default of 7. At 7 the step
+* control accepts long steps across the fast edges of the BIAS_OK comparator and
+* the phase driver's gate stacks, and Newton then fails from that point on.
+.option trtol=3
+
 rsensp sensp_src sensp 10
 rsensn sensn_src sensn 10
 rref ref_src ref 100
