@@ -1,6 +1,6 @@
 # Design notes
 
-Each note gives a failure met while the first cut was built, its cause and its fix. Figures are from the schematic, at the corner named, through `signoff sim signoff/ducaz.toml BENCH --corner CORNER`.
+Each note gives a failure met while the macro was built and its corners closed, its cause and its fix. Figures are from the schematic, at the corner named, through `signoff sim signoff/ducaz.toml BENCH --corner CORNER`.
 
 ## Bias
 
@@ -20,6 +20,10 @@ Each note gives a failure met while the first cut was built, its cause and its f
 
 **Low main mirror pole.** Mirror loads of 26u/8u put the mirror pole near 2.6 MHz and held the unity-gain frequency at 4.5 MHz. Loads of 13u/4u raise it to 5.7 MHz with 2.5 pF to ground (`ota_main`, tt), at about 0.2 mV more raw offset.
 
+**Transfer error from a settling tail.** The transfer row missed at slow (7.66 mV at OUT = 0.3 V) and read 3.07 mV at tt, and no DC term explained it: a held-phase DC deck (`transfer_static`) left at most 2.7 mV, most of it the main offset that auto-zeroing removes. The error was the tail of each input step. At slow the gain-20 loop crossed over at 257 kHz, so its input error peaked at -56 mV during the ramp and was still large when phi2 opened. The null amplifier put it onto Cm1, and with alpha_m = 10 the nested loop returned only about two thirds of it each period. The Miller capacitor is now 30 um square (about 1.35 pF) with RZ doubled to keep the zero, which moves the crossover to 422 kHz at slow, and the main aux tail and pair are doubled, which sets alpha_m to 5. The whole-macro transfer bench then reads 0.24 mV at slow and 1.18 mV at fast (`transfer`, schematic). This departs from alpha_m = 10 of the plan. The injection term on Cm doubles with it, while the null output's charge-sharing term halves, and the nominal residual fell from 7.4 to 3.0 uV in a clocked loop deck at tt.
+
+**Phase-2 overshoot.** With phi2 held, the null path adds a second integrator, so a 1 mV input step overshoots by about 17% although the phase margin at crossover is 65 degrees (`stability`, Tian's method, before the alpha_m change). Larger hold capacitors would cut it at the cost of the wake-up time. No row bounds it, and in clocked operation Cm1 is driven only half the time, so the held-phase figure is pessimistic.
+
 ## Output stage and phase driver
 
 **VDDD detector current.** A PMOS with its gate on VDDD stays on against a 3.0 to 3.6 V source, and a single device would need about 1500 um of length for 10 nA. Two diodes in series gave 2 nA at fast, but NOVDDD reached only 0.75 V in 50 us at slow. One diode and the gated PMOS, both 0.3u/50u, give 14 to 20 nA at fast and reach 1.9 V within 5 us at slow.
@@ -31,6 +35,8 @@ Each note gives a failure met while the first cut was built, its cause and its f
 **READY high through a VDD dropout.** In the recorded dropout run at fast, READY stayed at VDDD while VDD was lost. BIAS_OK_L was made by an inverter on VDD followed by one on VDDD, so with VDD gone the first stage's output sat low and BIAS_OK_L read high. Both stages of the BIAS_OK shift now run on VDDD, so the loss of VDD reads as a loss of BIAS_OK and clears the sequencer.
 
 **Early feedback.** PHI1_FB taken from PHI1B fell 0.5 ns before PHI1 crossed half supply. It is taken from PHI1 itself.
+
+**Null output rails in reset.** In reset S3 and S5 were both open, so the null output sat at VDD until the first phi1 and then dumped about 8 fF times 2.2 V onto Cn1. The sequencer now holds phi1 through the reset period as well, so S3 ties the null output to Cn1, which S8 and S4 hold at VAZ. The wake bench prints the largest distance of the null output from VAZ from 2 us after release to the end of the first phases: 141.7 mV at tt and 178.7 mV at fast, set by the first phases rather than by reset (`wake`, schematic, before the trtol change).
 
 ## Sequencer
 
@@ -44,15 +50,35 @@ Each note gives a failure met while the first cut was built, its cause and its f
 
 **Forced flops in the RTL bench.** An edge-triggered reset keeps forced flop values until the next edge, so the power-up case could not show the hazard. The outputs are gated with the clear level itself, and the bench keeps BIAS_OK low across clock edges in that case.
 
+**Sequencer in d_cosim.** The offset, supply_step, psrr and transfer benches run the synthesised gate netlist in Icarus through d_cosim, and the wake, supply and recorded benches keep it as transistors. Any XSPICE device makes ngspice lower trtol to 1, which made the offset bench 1.6 times slower, so the wrapper sets xtrtol to the fixture's value. The wrapper's input bridges see a crossing only at the next analog time point, so its input timing depends on the step (about 3 ns on the gate bench's slow feedback). A compiled design runs once per ngspice process, and the wrapper's drive resistors and delay are typical values that do not follow the corner. The two variants agree in cycles on the gate bench (`sequencer_gates` and `sequencer_cosim`, tt, READY at 48.002 and 48.0016 us).
+
+**Mismatch draws in netlist order.** ngspice draws the mismatch values as it expands the instances, so with the sequencer first its 26 cells shifted every analog draw between the two variants. The sequencer is now the last instance of `ducaz`. On the main primary-pair device `xmain.xminpa` both variants then give delvto = 891.666 uV for seed 1 and -684.297 uV for seed 2, while with the sequencer first the transistor variant gave -858.0 and -347.5 uV (`mismatch_cosim`, `mismatch_gates`, tt, `--schematic --samples 2`).
+
 ## Benches
 
-**Timestep too small at clock edges.** The macro benches stopped with "timestep too small" a few tens of picoseconds into a clock or PD edge, at a place that moved with any change of options. Tighter tolerances, gmin, rshunt, trap or Euler integration, smoothed edges and rail decoupling did not cure it, and `cshunt` did. The macro benches therefore run with a small capacitance on every node (see the bench options).
+**Timestep too small at clock edges (first cut).** The macro benches stopped with "timestep too small" a few tens of picoseconds into a clock or PD edge, at a place that moved with any change of options. Tighter tolerances, gmin, rshunt, trap or Euler integration, smoothed edges and rail decoupling did not cure it, and `cshunt` did, so the first cut ran with a small capacitance on every node. That is replaced by the mends below.
 
 **Noise bench input.** ngspice's .noise needs an AC magnitude on its input source, which the stability bench must not have. The noise bench sets it with `alter` before each run.
 
 **ngspice measures.** A `.meas` with `when` cannot take another measure as its threshold, a `.meas ... param` fails once a `.control` section calls `run`, and every analysis hides the vectors of the one before. The benches keep such results in `.control` variables.
 
-**Step collapse in mismatch samples and at slow.** With 5 fF on every node, three of ten typical-corner offset samples still failed, two at the power-down operating point and one at a clock edge. With 10 fF and 1 TOhm on every node the failures became rare but did not vanish, and where they land moves with any change of the circuit. In the last CI run one of thirty offset samples (fast, sample 7) and the typical 13 kHz tone run stopped, so those rows stay open. Note that the 10 fF also lands on the null output node, so the macro benches see about 18 fF there against the 8.2 fF of the schematic, which makes their residual offset pessimistic.
+**Step collapse in mismatch samples and at slow (first cut).** With 5 fF on every node, three of ten typical-corner offset samples still failed, two at the power-down operating point and one at a clock edge. With 10 fF and 1 TOhm on every node the failures became rare but did not vanish, and where they land moves with any change of the circuit. In the last CI run one of thirty offset samples (fast, sample 7) and the typical 13 kHz tone run stopped, so those rows stayed open. Note that the 10 fF also landed on the null output node, so the macro benches saw about 18 fF there against the 8.2 fF of the schematic. The shunt is gone, see below.
+
+**Power-down operating point.** With the node shunt removed, the power-down operating point failed with NaN on every node. In power-down OUT, INN and INP are held only weakly, and Newton's first guess drove the rppd strings far outside their model's range (the models warn of voltages above vmax). The fixture now gives nodesets of the power-down state for OUT, INN, INP, MOUT and the bias lines.
+
+**Step collapse without the node shunt.** The first cut put 10 fF and 1 TOhm on every node (cshunt, rshunt). That doubled the null output node and still let 2 of 48 runs stop. With the shunt removed, runs stopped with "timestep too small" at three kinds of place. ngspice names the first node of its list that failed to converge, which was vdd or vddd every time, so the name does not locate the cause. Saving every node up to the stop located them.
+
+| Where | Run that showed it | Cause | Mend |
+|---|---|---|---|
+| Kit flop edges, at every clock edge and at the clear's release | `sequencer_gates` at tt, slow and fast; `wake` and `supply` | The kit cells' own node capacitance. The cells extracted from their layout (`parasitics = "c"`) stalled too, and so did 10 fF on every inner node of the cells alone. | 10 fF on every node of the logic, the cells' inner nodes and the logic's nets and ports, in a copy of the gate netlist that only the transistor-sequencer benches include (`rtl/logic_shunt.py`). It passes `sequencer_gates` at all three corners. |
+| BIAS_OK comparator, 250 to 350 ns after release | `wake` at tt and slow, `supply` at tt and slow | Long steps accepted across the comparator's fast edge, after which Newton fails from the accepted point at any step. trtol of 1 or 3 passes the same deck, while reltol 1e-5, trapezoidal integration and smaller gmin do not. | trtol 3 in the fixture, and xtrtol 3 in the d_cosim wrapper. |
+| Phase driver's four-high PMOS stack at a clock edge | `offset`, fast, sample 3, at 106.006 us | As above, at the stack's inner nodes. 0.5 fF on each inner node also passes. | trtol 3. |
+
+The sequencer gate bench also needs the 100 pF VDDD decoupling of the macro fixture. Without it the fast corner stalls with the logic shunt in place.
+
+**Transient run twice.** A deck with a `.meas` line and a `.control` section that calls `run` runs the transient twice in batch mode, so the dropout deck cost double. Its measure now sits in the control section.
+
+**Held-phase ties.** The static loop tied the open hold capacitors to VAZ through 1 TOhm. At 105 C about 2 pA of switch leakage pulled them to about 3 V, which turned off an aux pair and put the stability and noise benches at a wrong operating point. The ties are 1 GOhm now, which holds the nodes within about 10 mV of VAZ with a pole at about 26 Hz, below every sweep.
 
 ## Block figures
 
