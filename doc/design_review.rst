@@ -5,7 +5,10 @@ The plan was reviewed before any design work by readers who had only the
 requirements and the plan. Each finding below was worked through as a concrete
 case, and the plan was changed where the case held. The table gives the
 failing case, its severity, the fix and the test or run that covers it. A
-second reading of the plan added the sequencer case at the end of the table.
+second reading of the plan added the sequencer case (9). Findings 10 to 17
+come from a review of the first cut (its netlists, benches and one wake-up
+run with the inner nodes saved), and 18 to 22 from a review of the plan for
+the corners and the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +108,114 @@ second reading of the plan added the sequencer case at the end of the table.
        is absent, because the enable's level shifter settles to off.
      - ``sequencer`` bench, case that starts from the READY state with PD
        always low.
+
+   * - 10
+     - The offset bench averaged V(INP) - V(INN), which holds the switches'
+       glitch area and leaves out the gain network. Four typical samples
+       read -19, -62, +80 and -58 uV from OUT against 6 to 15 uV at the
+       amplifier's input, about 60 uV a sigma from the rppd units.
+     - Blocks the residual offset rows and the model rows.
+     - The figure ``residual_uv`` is the macro's input-referred error from
+       OUT, REF, SENSP and SENSN at the pins, over whole clock periods, and
+       ``amplifier_uv`` and ``network_uv`` are printed beside it. The
+       network's units are four times the area (4 um by 154 um), and R1
+       and R3 are each two series pairs in parallel.
+     - ``offset`` bench at every corner and sample; extractor tests with
+       known offsets of each sign from OUT.
+   * - 11
+     - With no mismatch the residual read 11.0 uV at tt, all samples of one
+       sign, from a term that no note explained.
+     - Blocks the model rows, limits the stretch row.
+     - The blanket node shunt, which put about 18 fF on the null output, is
+       gone, and alpha_m is 5. The nominal residual reads 1.37 uV at tt.
+       The block bench of the matched switch pairs that splits the term is
+       listed as an open item.
+     - ``offset`` bench at tt with no mismatch. The block bench is open.
+   * - 12
+     - A node shunt of 10 fF and 1 TOhm on every node doubled the null
+       output node and still let 2 of 48 runs stop.
+     - Voids rows at single corners and distorts the offset.
+     - The shunt is removed. The stalls are mended where they occur: a
+       scoped 10 fF load on the logic's own nodes where the sequencer runs
+       as transistors, trtol 3 for the BIAS_OK comparator and the phase
+       driver's stacks, and nodesets of the power-down state for the
+       operating point. The design notes give each case.
+     - A whole sign-off with no run stopped; no ``cshunt`` in any deck.
+   * - 13
+     - The macro cost 8.6 to 15 CPU-s a clock period against 3 s
+       budgeted, and CI took 36 to 44 minutes.
+     - Breaks the CI aim.
+     - The sequencer runs in d_cosim in the offset, supply_step, psrr and
+       transfer benches, and every macro bench saves only the nodes that
+       it measures.
+     - CPU time of each bench and the whole CI time, in the design notes.
+   * - 14
+     - The stability bench broke the loop with a series source where the
+       Miller stage's output impedance is not small against the load.
+     - Can misreport both stability rows.
+     - Tian's method at the same break point, and a 1 mV input step in
+       each held phase with its overshoot printed.
+     - ``stability`` bench at every corner.
+   * - 15
+     - The transfer error was 3.07 mV at tt and 7.66 mV at slow at the
+       lowest output, unexplained.
+     - Misses the transfer row at slow.
+     - The error was a settling tail after each input step. The Miller
+       capacitor is about 1.35 pF and alpha_m is 5, so the loop crosses
+       over at 422 kHz at slow and the nested loop recovers faster.
+     - ``transfer`` bench, each point's error printed; ``transfer_static``
+       splits offset, gain and linearity with the phases held.
+   * - 16
+     - Every leaf schematic is a grid of devices tied by labels, so its
+       topology cannot be read.
+     - A reader cannot review the circuits.
+     - Not done yet. The leaves are redrawn with the same netlists in the
+       work that follows the drawn core.
+     - None yet. Listed as an open item.
+   * - 17
+     - In reset the null output rails at VDD and dumps about 8 fF times
+       2.2 V onto Cn1 at the first phi1.
+     - Costs wake-up margin.
+     - The sequencer holds phi1 through reset, so S3 ties the null output
+       to the shorted hold capacitors at VAZ.
+     - ``wake`` bench prints the null output's largest distance from VAZ
+       through reset and the first phases.
+   * - 18
+     - The wake and supply benches keep the sequencer as kit-cell
+       transistors, whose flops stall the step once the shunt is gone.
+     - Can void both wake rows and both current rows.
+     - The kit cells extracted from their layout still stalled, so those
+       benches include a copy of the gate netlist with 10 fF on every
+       node of the logic alone, stated in each deck.
+     - ``sequencer_gates``, ``wake`` and ``supply`` at every corner.
+   * - 19
+     - About 59 minutes on 8 cores for the whole sign-off with the core
+       configuration, the model bench and the faults.
+     - Breaks the 30-minute aim.
+     - A CPU budget of 14,400 CPU-s for the whole sign-off, recorded bench
+       by bench.
+     - CPU time of each bench, in the design notes.
+   * - 20
+     - A floorplan with S3 and S5 beside the phase lines couples each 3.3 V
+       phase edge onto the null output.
+     - Threatens the nominal model row and both offset rows.
+     - S3 to S6 in one cluster at the null output, NOUT in a metal that no
+       phase line shares or crosses, with VSS on both sides.
+     - Extracted NOUT capacitance and phase coupling. The core is not drawn
+       yet, so this is open.
+   * - 21
+     - ngspice draws mismatch in netlist order, and the sequencer came
+       first, so one seed named different circuits in the d_cosim and the
+       transistor benches.
+     - Hides a READY-before-settling case.
+     - The sequencer is the last instance of the macro.
+     - ``mismatch_cosim`` and ``mismatch_gates`` records: the same delvto
+       on a main primary-pair device for seeds 1 and 2.
+   * - 22
+     - A readback source at the amplifier's input reaches OUT through the
+       noise gain of 21, so 50 uV reads 52.5 uV.
+     - Misreports the tolerance check.
+     - The 50 uV source sits at the macro's input, between the SENSP pin
+       and R3, and the network's share is printed beside the amplifier's.
+     - ``offset`` bench with ``plant`` at 0 and 50 uV, recorded in the
+       design notes.
