@@ -41,7 +41,8 @@ test: views
 
 # Recorded runs outside CI
 records: views
-	signoff sim signoff/ducaz.toml wake_forced --corner slow --samples 10 --at forced_to_vdd=0,1
-	signoff sim signoff/ducaz.toml late_vdd vdd_dropout --corner slow,fast
-	signoff sim signoff/ducaz.toml phase_driver_novddd --corner slow,fast
-	signoff sim signoff/ducaz.toml mismatch_cosim mismatch_gates --corner tt --schematic --samples 2
+	signoff sim signoff/ducaz.toml wake_forced --corner slow --samples 10 --at forced_to_vdd=0,1 --out build/records/wake_forced
+	signoff sim signoff/ducaz.toml late_vdd vdd_dropout --corner slow,fast --out build/records/supply_sequencing
+	signoff sim signoff/ducaz.toml phase_driver_novddd --corner slow,fast --out build/records/novddd
+	signoff sim signoff/ducaz.toml mismatch_cosim mismatch_gates --corner tt --schematic --samples 2 --out build/records/mismatch
+	signoff sim signoff/ducaz.toml offset --corner tt --samples 0 --at plant=0,50e-6 --out build/records/readback
