@@ -80,6 +80,10 @@ The sequencer gate bench also needs the 100 pF VDDD decoupling of the macro fixt
 
 **Held-phase ties.** The static loop tied the open hold capacitors to VAZ through 1 TOhm. At 105 C about 2 pA of switch leakage pulled them to about 3 V, which turned off an aux pair and put the stability and noise benches at a wrong operating point. The ties are 1 GOhm now, which holds the nodes within about 10 mV of VAZ with a pole at about 26 Hz, below every sweep.
 
+**Systematic residual term.** With no mismatch the macro's residual reads -1.37 uV at tt (`offset`, before the trtol change), down from 11.0 uV in the first cut, where the node shunt put about 18 fF on the null output and alpha_m was 10. The `injection` bench runs the core in its closed gain-20 loop with bench phases (2 ns edges, 8 ns non-overlap, line skews from the `phase_driver` bench) and splits the term. The matched pairs do not cancel differentially: the pair difference steps by -51.6 uV on Cn and -51.1 uV on Cm at tt (-21 at slow, -83 at fast), and the two input-referred terms nearly cancel because alpha_m is half of alpha_n (+5.4 and -5.3 uV at tt). The null output swings about 50 mV while it floats in the non-overlap gap. With the node's 8.2 fF the charge-sharing formula gives 12.7 uV, but the charge that lands on the pair within 5 ns of closing implies only 0.1 to 3.7 fF, so the formula overstates the term about ninefold. The bench's own residual is +0.21 uV at tt against the macro's -1.37 uV, so the real phase driver's edges, not modelled there, are still part of the term.
+
+**ngspice control syntax.** In `.control`, `let x = a > b` takes `>` as output redirection and silently gives `a`, so the benches compare with `gt`, `ge` and `lt`. A measure of `v(a,b)` on hierarchical nodes fails, so the difference is built with `let` first.
+
 ## Block figures
 
 These come from the block benches through `signoff sim signoff/ducaz.toml BENCH --corner CORNER`, on the schematic.
