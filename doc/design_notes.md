@@ -93,13 +93,15 @@ These come from the block benches through `signoff sim signoff/ducaz.toml BENCH 
 | Null output node capacitance, target at most 10 fF (fF) | ota_null | 8.21 | 8.59 | 7.85 |
 | Null primary gm (uS), alpha | ota_null | 33.0, 9.95 | 31.3, 10.0 | 36.0, 9.90 |
 | Null DC gain, worst over VAZ +-100 mV (dB) | ota_null | 86.8 | 87.4 | 86.9 |
-| Main primary gm (uS), alpha | ota_main | 94.4, 10.06 | 89.3, 10.06 | 102.7, 10.06 |
-| Main gain at 0.75 V out (dB) | ota_main | 81.3 | 82.0 | 80.2 |
-| Main unity-gain frequency, 2.5 pF to ground (MHz) | ota_main | 5.73 | 5.43 | 6.19 |
+| Main primary gm (uS), alpha | ota_main | 94.4, 5.03 | 89.3, 5.03 | 102.7, 5.03 |
+| Main gain at 0.75 V out (dB) | ota_main | 81.9 | 82.5 | 80.8 |
+| Main unity-gain frequency into the Miller capacitance, 1.35 pF (MHz) | ota_main | 9.72 | 9.26 | 10.43 |
+| Output stage unity-gain frequency (MHz), phase margin (deg) | output_stage | 11.3, 68.6 | 10.3, 77.9 | 12.5, 57.9 |
 | Output stage quiescent current (uA) | output_stage | 41.1 | 41.1 | 41.2 |
 | Bias current (uA), VAZ (V) | bias_op | 7.98, 1.117 | 6.08, 1.120 | 10.78, 1.149 |
 | Phase driver worst line delay (ns), non-overlap (ns) | phase_driver | 10.7, 5.5 | 11.7, 4.7 | 11.1, 6.6 |
 | Switch pedestal on 0.9 pF at 1.1 V (uV) | switch | -94 | | |
+| Hold capacitor (pF), matched-pair pedestal on Cn and Cm (uV) | injection | 6.02, -51.6, -51.1 | 6.61, -21.3, -21.0 | 5.42, -83.0, -82.0 |
 
 The raw offset sigma from a ten-sample fixed-seed mismatch run at tt is 1.37 mV for the main OTA and 1.17 mV for the null OTA (thirty samples: 1.01 mV and 0.91 mV).
 
