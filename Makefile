@@ -9,7 +9,7 @@ PYTHON ?= python3
 CELLS := ducaz_bias ducaz_ota_main ducaz_ota_null ducaz_output_stage ducaz_switch ducaz_phase_driver ducaz_gain_network
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all views netlists transfer test records clean
+.PHONY: all views netlists transfer test records crossings clean
 all: views transfer
 
 views: netlists sequencer
@@ -45,3 +45,28 @@ records: views
 	signoff sim signoff/ducaz.toml late_vdd vdd_dropout --corner slow,fast
 	signoff sim signoff/ducaz.toml phase_driver_novddd --corner slow,fast
 	signoff sim signoff/ducaz.toml mismatch_cosim mismatch_gates --corner tt --schematic --samples 2
+
+# Range crossings outside CI
+# Each corner runs alone, because sequencer_gates has no VDD and signoff refuses a
+# deck that ignores a supply which differs between the corners of one run.
+CROSSING_BENCHES := startup bias_op phase_driver ota_main ota_null output_stage switch sequencer_gates stability transfer_static
+CROSSING_REFERENCES := tt slow fast
+CROSSING_CORNERS := ss_cold_high ss_hot ff_hot_low ss_passives_bcs ff_passives_wcs
+CROSSING_DIR := build/signoff/crossings
+comma := ,
+space := $(subst ,, )
+
+crossings: views
+	@mkdir -p $(CROSSING_DIR)
+	@failed=""; \
+	for corner in $(CROSSING_REFERENCES) $(CROSSING_CORNERS); do \
+	  case " $(CROSSING_REFERENCES) " in *" $$corner "*) config=signoff/ducaz.toml ;; *) config=benches/records/crossings.toml ;; esac; \
+	  echo "crossings: $$corner from $$config"; \
+	  signoff sim $$config $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 --out $(CROSSING_DIR)/$$corner \
+	    > $(CROSSING_DIR)/$$corner.log 2>&1 || failed="$$failed $$corner"; \
+	  tail -n 1 $(CROSSING_DIR)/$$corner.log; \
+	done; \
+	$(PYTHON) -m ducaz.crossings $(CROSSING_DIR) --corners $(subst $(space),$(comma),$(CROSSING_REFERENCES) $(CROSSING_CORNERS)) \
+	  --benches $(subst $(space),$(comma),$(CROSSING_BENCHES)) --csv $(CROSSING_DIR)/figures.csv > $(CROSSING_DIR)/table.md || failed="$$failed table"; \
+	echo "crossings: table in $(CROSSING_DIR)/table.md"; \
+	if [ -n "$$failed" ]; then echo "crossings: failed at$$failed"; exit 1; fi

@@ -90,6 +90,7 @@ The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Python 3 with NumPy
 | `make` | netlists every leaf cell, synthesises the sequencer to a transistor netlist, and runs the macro's transfer bench at the typical corner |
 | `make test` | runs the unit tests and the whole sign-off, `signoff run signoff/ducaz.toml`, as CI does |
 | `make records` | runs the recorded cases that no row holds (forced hold capacitors, late VDD, VDD dropout, VDDD absent) |
+| `make crossings` | runs every block bench at tt, slow, fast and the five crossings of the supply, temperature and passive ranges, and writes `build/signoff/crossings/table.md` |
 | `signoff sim signoff/ducaz.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
 ## Files
@@ -100,7 +101,7 @@ The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Python 3 with NumPy
 | `spice/` | `ducaz_core` (both amplifiers, switches, hold capacitors) and `ducaz` (the macro) |
 | `rtl/` | the sequencer in SystemVerilog and its synthesis rules |
 | `tb/` | Icarus benches of the sequencer |
-| `benches/` | ngspice benches of the macro, `benches/blocks/` of single blocks, `benches/records/` of the recorded cases |
-| `ducaz/` | waveform measurements (offset, settling, tone), product code with tests in `tests/` |
+| `benches/` | ngspice benches of the macro, `benches/blocks/` of single blocks, `benches/records/` of the recorded cases and the crossings configuration |
+| `ducaz/` | waveform measurements (offset, settling, tone), product code with tests in `tests/`, and the crossings table |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `doc/` | design notes and the design review |

@@ -88,3 +88,33 @@ These runs hold cases that no row holds. `make records` runs them, and their res
 | VDD 20 us dropout, after the BIAS_OK fix | `vdd_dropout`, slow and fast | not finished in this session |
 | VDD 100 us after VDDD | `late_vdd`, slow and fast | not finished in this session |
 | Hold capacitors forced to 0 V and to VDD at power-up | `wake_forced`, slow, ten mismatch samples | not run yet; the offset row's worst slow sample is sample 9 (21.1 uV) |
+| Every block bench at the crossings of the supply, temperature and passive ranges | `make crossings`, ten block and held-phase loop benches, five crossings, no mismatch | every block works at every crossing, see below |
+
+### Range crossings
+
+`make crossings` runs the block benches (`startup`, `bias_op`, `phase_driver`, `ota_main`, `ota_null`, `output_stage`, `switch`, `sequencer_gates`) and the held-phase loop benches (`stability`, `transfer_static`) once at each corner below, on the schematic with no mismatch. The three corners of the specification come from `signoff/ducaz.toml`, and the five crossings from `benches/records/crossings.toml`, which holds no rows and is not run in CI. VDDD follows the transistor corner (1.08 V with ss, 1.32 V with ff). The whole table is left in `build/signoff/crossings/table.md`.
+
+| Corner | Process | VDD (V) | Temperature (C) | res, cap, hbt |
+|---|---|---|---|---|
+| ss_cold_high | ss | 3.6 | -40 | wcs |
+| ss_hot | ss | 3.0 | 105 | wcs |
+| ff_hot_low | ff | 3.0 | 105 | bcs |
+| ss_passives_bcs | ss | 3.0 | -40 | res and cap bcs, hbt wcs |
+| ff_passives_wcs | ff | 3.6 | 105 | res and cap wcs, hbt bcs |
+
+No block stopped working. The figures that moved furthest from the span of tt, slow and fast are these (schematic).
+
+| Figure | Bench | tt, slow, fast | Worst crossing |
+|---|---|---|---|
+| Unit bias current, start-up window 0.6 to 1.4 uA (uA) | startup | 0.935, 0.702, 1.284 | 0.718 (ss_cold_high) |
+| Bias start-up time (us) | startup | 1.01, 1.15, 0.91 | 1.18 (ss_hot) |
+| Phase driver worst line delay (ns) | phase_driver | 10.7, 11.7, 11.1 | 16.4 (ss_hot) |
+| Phase driver non-overlap with no input gap (ns) | phase_driver | 5.46, 4.73, 6.63 | 3.98 (ss_cold_high) |
+| Main OTA lowest output (V), against the output stage input at 2.5 V out | ota_main, output_stage | 0.500, 0.442, 0.588 against 0.758, 0.840, 0.662 | 0.585 against 0.661 (ff_hot_low) |
+| Main OTA highest output (V) | ota_main | 2.52, 2.47, 2.61 | 2.21 (ff_hot_low) |
+| Main OTA raw offset (mV) | ota_main | -0.084, -0.062, -0.121 | -0.148 (ff_passives_wcs) |
+| Loop phase margin, phase 2 held (deg) | stability | 58.0, 58.9, 56.3 | 55.1 (ss_passives_bcs) |
+| Loop unity-gain frequency, phase 1 held (kHz) | stability | 508, 437, 612 | 659 (ss_passives_bcs), 396 (ss_hot) |
+| Held-phase transfer error, phase 1, not auto-zeroed (mV) | transfer_static | 1.76, 1.22, 2.64 | 3.28 (ff_passives_wcs) |
+
+The held-phase transfer error is about 21 times the main amplifier's raw offset, which the clocked loop cancels, so it is not a transfer figure. Note that `output_stage` feeds the stage from its own 1 uA reference, and its swing test runs at a fixed 3.0 V, so those parts do not move with the crossing. `sequencer_gates` has no VDD, so ss_cold_high repeats slow and ff_hot_low repeats fast there.
