@@ -3,9 +3,16 @@
 .include ../spice/ducaz.spice
 .param release=2u plant=0
 
+* Ramp both supplies from zero over the first microsecond, so the operating point
+* is solved with every supply at zero, where it always converges. From the
+* power-down state the weakly held OUT, INN and INP drove the rppd strings out of
+* their model's range, and Newton failed with NaN on some mismatch samples.
+bvdd vdd_ramp 0 v=v(vdd_src)*min(time/1u, 1)
+bvddd vddd_ramp 0 v=v(vddd_src)*min(time/1u, 1)
+
 * source impedances
-rvdd vdd_src vdd 1
-rvddd vddd_src vddd 1
+rvdd vdd_ramp vdd 1
+rvddd vddd_ramp vddd 1
 
 * supply decoupling of the chip's grid
 cdecvdd vdd 0 100p
@@ -25,13 +32,6 @@ rpd pd_src pd 100
 * Plant a known input offset between the SENSP pin and R3 (readback check, 0 V otherwise).
 * The bench reads SENSP on the pin side, so the planted source counts as macro error.
 vplant sensp sensp_dut dc {plant}
-
-* Start the operating point from the power-down state. From the default guess
-* Newton drives the weakly held OUT, INN and INP, and with them the rppd strings,
-* far outside the model's range, and the operating point fails with NaN.
-.nodeset v(out)=0 v(xdut.inn)=0 v(xdut.inp)=0.024 v(xdut.mout)=0
-.nodeset v(xdut.vbp)={vdd} v(xdut.vcp)={vdd} v(xdut.vbn)=0 v(xdut.vcn)=0 v(xdut.vaz)=0
-.nodeset v(xdut.xbias.refn)=0 v(xdut.xbias.sense)={vdd}
 
 * macro and its loads
 xdut vdd vddd 0 sensp_dut sensn ref clk pd out ready ducaz

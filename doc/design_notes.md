@@ -64,7 +64,7 @@ Each note gives a failure met while the macro was built and its corners closed, 
 
 **Step collapse in mismatch samples and at slow (first cut).** With 5 fF on every node, three of ten typical-corner offset samples still failed, two at the power-down operating point and one at a clock edge. With 10 fF and 1 TOhm on every node the failures became rare but did not vanish, and where they land moves with any change of the circuit. In the last CI run one of thirty offset samples (fast, sample 7) and the typical 13 kHz tone run stopped, so those rows stayed open. Note that the 10 fF also landed on the null output node, so the macro benches saw about 18 fF there against the 8.2 fF of the schematic. The shunt is gone, see below.
 
-**Power-down operating point.** With the node shunt removed, the power-down operating point failed with NaN on every node. In power-down OUT, INN and INP are held only weakly, and Newton's first guess drove the rppd strings far outside their model's range (the models warn of voltages above vmax). The fixture now gives nodesets of the power-down state for OUT, INN, INP, MOUT and the bias lines.
+**Power-down operating point.** With the node shunt removed, the power-down operating point failed with NaN on every node. In power-down OUT, INN and INP are held only weakly, and Newton's first guess drove the rppd strings far outside their model's range (the models warn of voltages above vmax). Nodesets of the power-down state fixed it at the three corners but not on every mismatch sample (`offset`, tt, sample 8). The fixture now ramps both supplies from zero over the first microsecond, so the operating point is solved with every supply at zero, and the macro reaches its power-down state in the transient before PD is released.
 
 **Step collapse without the node shunt.** The first cut put 10 fF and 1 TOhm on every node (cshunt, rshunt). That doubled the null output node and still let 2 of 48 runs stop. With the shunt removed, runs stopped with "timestep too small" at three kinds of place. ngspice names the first node of its list that failed to converge, which was vdd or vddd every time, so the name does not locate the cause. Saving every node up to the stop located them.
 
