@@ -2,7 +2,7 @@
 
 Ducaz is an auto-zero sense amplifier hard macro on IHP SG13G2. It senses the low-side laser-bias shunt of an optical transceiver at a gain of 20 for the monitor ADC, beside the SerDes digital rails, and holds its residual offset without trim. A nested continuous-time auto-zero opamp sits inside a four-resistor rppd difference network, so OUT = REF + 20 (SENSP - SENSN) with REF = 0.5 V. The main amplifier amplifies without interruption, while a null amplifier measures the main amplifier's offset every clock period and cancels it through the main amplifier's auxiliary input. The technique follows "A High Precision CMOS Opamp Suitable for ISFET Readout" (Chinese Journal of Semiconductors, 2008), sections 3 and 4, with on-chip cap_cmim hold capacitors and a 250 kHz clock.
 
-This is the first cut: every block is drawn as transistors in its schematic, the sequencer is synthesised to the kit's standard cells, and every bench runs on the whole macro. Nothing is laid out yet.
+Every block is a transistor schematic, the sequencer is synthesised to the kit's standard cells, and every bench runs on the whole macro at the typical, slow and fast corners, with fixed-seed mismatch samples where matching matters. The auto-zero core is being laid out; until its extraction is in the sign-off, every figure below comes from the schematic.
 
 ## Block diagram
 
@@ -40,14 +40,14 @@ In phase 1 the null amplifier's primary inputs are shorted and it zeroes itself 
 | Switch | Connects | Closed in |
 |---|---|---|
 | S1 | INP to the null amplifier's input NP | phase 2 |
-| S2 | INN to NP | phase 1 |
-| S3 | null output to Cn1 | phase 1 |
+| S2 | INN to NP | phase 1, and reset after BIAS_OK |
+| S3 | null output to Cn1 | phase 1, and reset after BIAS_OK |
 | S4 | VAZ to Cn2 | phase 1 or reset |
 | S5 | null output to Cm1 | phase 2 |
 | S6 | VAZ to Cm2 | phase 2 or reset |
 | S7, S8 | Cm1 to Cm2, Cn1 to Cn2 | reset |
 
-While PD is high, and while BIAS_OK is low, the sequencer holds both phases low and reset high, and READY low. The bias enable follows PD directly through the phase driver. After release the sequencer synchronises the release in two flops, holds reset for one more clock period so that the hold capacitors follow VAZ up, and then makes phase 1 from the clock's high half and phase 2 from its low half. It counts eight auto-zero cycles and raises READY. A new PD or a loss of BIAS_OK drops READY at once.
+While PD is high, and while BIAS_OK is low, the sequencer holds both phases low and reset high, and READY low. The bias enable follows PD directly through the phase driver. After release the sequencer synchronises the release in two flops and holds reset for one more clock period so that the hold capacitors follow VAZ up. Phase 1 is held through that reset period too, so S3 ties the null output to the shorted hold capacitors and it cannot rail. Then phase 1 follows the clock's high half and phase 2 its low half. The sequencer counts eight auto-zero cycles and raises READY. A new PD or a loss of BIAS_OK drops READY at once.
 
 ## Results
 
