@@ -4,15 +4,17 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 CELLS := ducaz_bias ducaz_ota_main ducaz_ota_null ducaz_output_stage ducaz_switch ducaz_phase_driver ducaz_gain_network
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all views netlists transfer test records clean
+.PHONY: all views netlists layout png transfer test records clean
 all: views transfer
 
-views: netlists sequencer
+views: netlists sequencer layout
 
 netlists: $(NETLISTS)
 
@@ -24,6 +26,24 @@ build/xschem/%.spice: xschem/%.sch
 	@grep -q "^\.subckt $*" $@ && ! grep -q "IS MISSING" $@ || { echo "bad netlist $@"; rm -f $@; exit 1; }
 
 -include rtl/sequencer.mk
+
+# Draw the core
+# Magic exits 0 even when the script stops on an error, so the old GDS is
+# removed first and its absence fails the target.
+layout: build/layout/ducaz_core.gds
+
+build/layout/ducaz_core.gds: layout/ducaz_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/ducaz_core.log 2>&1
+	@grep "^ducaz_core:" $(@D)/ducaz_core.log || true
+	@test -f $@ || { echo "no layout written; see $(@D)/ducaz_core.log"; exit 1; }
+
+# Picture of the core for the documents
+png: doc/ducaz_core_layout.png
+
+doc/ducaz_core_layout.png: build/layout/ducaz_core.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@
 
 # Typical transfer of the whole macro
 transfer: views

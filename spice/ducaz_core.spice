@@ -33,13 +33,6 @@ xcm2 CM2 VSS cap_cmim w=63.2u l=63.2u m=1
 xcn1 CN1 VSS cap_cmim w=63.2u l=63.2u m=1
 xcn2 CN2 VSS cap_cmim w=63.2u l=63.2u m=1
 
-* estimated wire loads
-* The null output route is kept short on purpose, since its capacitance
-* moves charge between Cn1 and Cm1 every phase.
-xwnout NOUT VSS cparasitic C=3f
-xwnp NP VSS cparasitic C=5f
-xwcm1 CM1 VSS cparasitic C=15f
-xwcm2 CM2 VSS cparasitic C=15f
-xwcn1 CN1 VSS cparasitic C=15f
-xwcn2 CN2 VSS cparasitic C=15f
+* The wire loads of the first cut are gone: the drawn core's extraction
+* (build/extracted/ducaz_core.spice) carries its wiring capacitance.
 .ends ducaz_core
