@@ -188,7 +188,14 @@ proc amplifier {p ox oy size map} {
     }
     set gd [mos ${p}sinkdiode sg13_hv_nmos $diode_w $diode_l $diode_nf [expr {$X + $xe}] $y0 $nets $sink]
     strap $fr [expr {$y0 + $d}] [expr {$X + $xc - $wn / 2}] [expr {$X + $xc + $wn / 2}]
-    strap $out [expr {$y0 - $d}] [expr {$X + $xb - 0.25}] [expr {$X + $xc + 0.25}]
+
+    # Output on Metal4, one layer further from the stripes and rings below
+    set yo [expr {$y0 - $d}]
+    foreach x [list [expr {$X + $xb}] [expr {$X + $xc}]] {
+        strap $out $yo [expr {$x - 0.3}] [expr {$x + 0.3}]
+        square v3 $x $yo 0.1
+    }
+    rect m4 [expr {$X + $xb - 0.15}] [expr {$yo - 0.15}] [expr {$X + $xc + 0.15}] [expr {$yo + 0.15}]
     strap $fl [expr {$y0 + $d}] [expr {$X + $xd - $wn / 2}] [expr {$X + $xd + $wn / 2}]
     strap $mirror [expr {$y0 - $d}] [expr {$X + $xd - $wn / 2}] [expr {$X + $xd + $wn / 2}]
     strap VCN [expr {$y0 + $gn}] [expr {$X + $xc - $wn / 2}] [expr {$X + $xd + $wn / 2}]
@@ -322,7 +329,7 @@ proc amplifier {p ox oy size map} {
     trunk $auxn [expr {$X + 48}] $yb [expr {$auxy + 0.15}]
     trunk VSS [expr {$X + $total - 1}] $yb [expr {$nt - 0.15}]
 
-    return [dict create width $total height [expr {$pt - $oy}] bottom $yb \
+    return [dict create width $total height [expr {$pt - $oy}] bottom $yb outy $yo \
         VDD [expr {$X + 1}] VCP [expr {$X + $xa + 1}] OUT [expr {$X + $island + 1}] VCN [expr {$X + $xc + 1}] \
         INP [expr {$X + 43}] INN [expr {$X + 44}] VBP [expr {$X + 45}] AUXP [expr {$X + 47}] AUXN [expr {$X + 48}] \
         VSS [expr {$X + $total - 1}]]
@@ -567,8 +574,9 @@ rect m4 [expr {$n5 - 0.15}] [expr {$ypin - 0.2}] [expr {$n5 + 0.15}] 166.15
 rect m4 [expr {$n3 - 0.15}] 165.85 [expr {$n5 + 0.15}] 166.15
 rect m4 [expr {$nout - 0.15}] 165.85 [expr {$nout + 0.15}] $yb
 set shields [list [expr {$nout - 1.3}] [expr {$nout + 1.52}]]
-rect m4 [expr {[lindex $shields 0] - 0.15}] 166.6 [expr {[lindex $shields 0] + 0.15}] 170.0
-trunk VSS [lindex $shields 1] 166.6 170.0
+set reach [expr {[dict get $pn outy] - 0.5}]
+rect m4 [expr {[lindex $shields 0] - 0.15}] 166.6 [expr {[lindex $shields 0] + 0.15}] $reach
+trunk VSS [lindex $shields 1] 166.6 $reach
 hold 166.9 {*}$shields $shields
 
 # Hold nodes
