@@ -472,7 +472,7 @@ set null {in_w 20 in_l 1.25 aux_w 8 aux_l 1.25 aux_units 1 tail_w 6 tail_l 4 tai
 
 # Floorplan
 # From the bottom: hold capacitors, phase lines, supply, bias and signal
-# straps, the switch row and the amplifiers. The switch row sits right under
+# straps with the hold-node lines, the switch row and the amplifiers. The switch row sits right under
 # the amplifiers, so NOUT drops only a few micrometres onto S3 and S5.
 set right 152.6
 set oy 168.5
@@ -580,14 +580,15 @@ trunk VSS [lindex $shields 1] 166.6 $reach
 hold 166.9 {*}$shields $shields
 
 # Hold nodes
-# Each hold node is one Metal5 line over the switch row, with Metal4 wires
-# from its switches, its amplifier's aux input and its capacitor landing.
+# Each hold node is one Metal5 line with Metal4 wires from its switches, its
+# amplifier's aux input and its capacitor landing. The lines run over the
+# supply straps, not over the switches, whose gate wiring they would pick up.
 set land {CM1 38.0 CN1 74.1 CN2 77.8 CM2 109.5}
 set holds [list \
-    CM1 156.5 [list [dict get $land CM1] [dict get $pm AUXN] [lindex $ends(s7) 1] [lindex $ends(s5) 1]] \
-    CM2 157.3 [list [dict get $pm AUXP] [lindex $ends(s7) 0] [lindex $ends(s6) 1] [dict get $land CM2]] \
-    CN1 158.1 [list [dict get $land CN1] [lindex $ends(s3) 1] [lindex $ends(s8) 1] [dict get $pn AUXN]] \
-    CN2 158.9 [list [dict get $land CN2] [lindex $ends(s4) 1] [lindex $ends(s8) 0] [dict get $pn AUXP]]]
+    CM1 151.2 [list [dict get $land CM1] [dict get $pm AUXN] [lindex $ends(s7) 1] [lindex $ends(s5) 1]] \
+    CM2 152.0 [list [dict get $pm AUXP] [lindex $ends(s7) 0] [lindex $ends(s6) 1] [dict get $land CM2]] \
+    CN1 152.8 [list [dict get $land CN1] [lindex $ends(s3) 1] [lindex $ends(s8) 1] [dict get $pn AUXN]] \
+    CN2 153.6 [list [dict get $land CN2] [lindex $ends(s4) 1] [lindex $ends(s8) 0] [dict get $pn AUXP]]]
 foreach {net y taps} $holds {
     hold $y [tcl::mathfunc::min {*}$taps] [tcl::mathfunc::max {*}$taps] $taps
     foreach x $taps {
