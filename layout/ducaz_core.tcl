@@ -161,6 +161,8 @@ proc amplifier {p ox oy size map} {
     set xe [expr {$xd + $wn / 2 + 1.2 + $wd / 2}]
 
     # Output row
+    # Both output cascodes sit on the bottom edge, the PMOS pair in a well
+    # island beside the NMOS block, so the output joins them in one short run.
     set hcasp [expr {$casp_w / 4.0}]
     set hcasn [expr {$casn_w / 4.0}]
     set hdiode [expr {$diode_w / double($diode_nf) / 2.0}]
