@@ -58,6 +58,7 @@ clean:
 test: views
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ducaz.toml
+	signoff run signoff/ducaz_core.toml
 
 # Recorded runs outside CI
 records: views
