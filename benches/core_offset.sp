@@ -82,7 +82,7 @@ xwmout mout 0 cparasitic C=10f
 xwout out 0 cparasitic C=30f
 xwvaz vaz 0 cparasitic C=50f
 
-.option method=gear reltol=1e-4 trtol=3
+.option method=gear reltol=1e-4 trtol=1
 .tran 20n 96.1u 0 20n
 .save v(out) v(ref) v(sensp) v(sensn) v(inp) v(inn)
 .control

@@ -18,10 +18,11 @@ rvddd vddd_ramp vddd 1
 cdecvdd vdd 0 100p
 cdecvddd vddd 0 100p
 
-* Tighten the truncation error control from ngspice's default of 7. At 7 the step
-* control accepts long steps across the fast edges of the BIAS_OK comparator and
-* the phase driver's gate stacks, and Newton then fails from that point on.
-.option trtol=3
+* Tighten the truncation error control from ngspice's default of 7 to 1, the value
+* ngspice itself takes once an XSPICE device is present. Looser control accepts long
+* steps up to a regenerative edge (the BIAS_OK comparator, the level shifters, the
+* kit flops, the phase driver's gate stacks), and Newton then fails from that point.
+.option trtol=1
 
 rsensp sensp_src sensp 10
 rsensn sensn_src sensn 10

@@ -35,9 +35,3 @@ cphi2 PHI2 VSS 2f
 crst RST VSS 2f
 cready READY VSS 2f
 .ends ducaz_sequencer
-
-* Keep the analog step control of the fixture (trtol 3). With any A device, ngspice
-* lowers trtol to 1 unless xtrtol is set, which made the offset bench 1.6 times slower.
-.control
-set xtrtol=3
-.endc

@@ -50,7 +50,7 @@ Each note gives a failure met while the macro was built and its corners closed, 
 
 **Forced flops in the RTL bench.** An edge-triggered reset keeps forced flop values until the next edge, so the power-up case could not show the hazard. The outputs are gated with the clear level itself, and the bench keeps BIAS_OK low across clock edges in that case.
 
-**Sequencer in d_cosim.** The offset, supply_step, psrr and transfer benches run the synthesised gate netlist in Icarus through d_cosim, and the wake, supply and recorded benches keep it as transistors. Any XSPICE device makes ngspice lower trtol to 1, which made the offset bench 1.6 times slower, so the wrapper sets xtrtol to the fixture's value. The wrapper's input bridges see a crossing only at the next analog time point, so its input timing depends on the step (about 3 ns on the gate bench's slow feedback). A compiled design runs once per ngspice process, and the wrapper's drive resistors and delay are typical values that do not follow the corner. The two variants agree in cycles on the gate bench (`sequencer_gates` and `sequencer_cosim`, tt, READY at 48.002 and 48.0016 us).
+**Sequencer in d_cosim.** The offset, supply_step, psrr and transfer benches run the synthesised gate netlist in Icarus through d_cosim, and the wake, supply and recorded benches keep it as transistors. Any XSPICE device makes ngspice lower trtol to 1, which made the offset bench 1.6 times slower than at ngspice's default of 7, and every macro bench now runs at 1 for the reason below. The wrapper's input bridges see a crossing only at the next analog time point, so its input timing depends on the step (about 3 ns on the gate bench's slow feedback). A compiled design runs once per ngspice process, and the wrapper's drive resistors and delay are typical values that do not follow the corner. The two variants agree in cycles on the gate bench (`sequencer_gates` and `sequencer_cosim`, tt, READY at 48.002 and 48.0016 us).
 
 **Mismatch draws in netlist order.** ngspice draws the mismatch values as it expands the instances, so with the sequencer first its 26 cells shifted every analog draw between the two variants. The sequencer is now the last instance of `ducaz`. On the main primary-pair device `xmain.xminpa` both variants then give delvto = 891.666 uV for seed 1 and -684.297 uV for seed 2, while with the sequencer first the transistor variant gave -858.0 and -347.5 uV (`mismatch_cosim`, `mismatch_gates`, tt, `--schematic --samples 2`).
 
@@ -71,8 +71,9 @@ Each note gives a failure met while the macro was built and its corners closed, 
 | Where | Run that showed it | Cause | Mend |
 |---|---|---|---|
 | Kit flop edges, at every clock edge and at the clear's release | `sequencer_gates` at tt, slow and fast; `wake` and `supply` | The kit cells' own node capacitance. The cells extracted from their layout (`parasitics = "c"`) stalled too, and so did 10 fF on every inner node of the cells alone. | 10 fF on every node of the logic, the cells' inner nodes and the logic's nets and ports, in a copy of the gate netlist that only the transistor-sequencer benches include (`rtl/logic_shunt.py`). It passes `sequencer_gates` at all three corners. |
-| BIAS_OK comparator, 250 to 350 ns after release | `wake` at tt and slow, `supply` at tt and slow | Long steps accepted across the comparator's fast edge, after which Newton fails from the accepted point at any step. trtol of 1 or 3 passes the same deck, while reltol 1e-5, trapezoidal integration and smaller gmin do not. | trtol 3 in the fixture, and xtrtol 3 in the d_cosim wrapper. |
-| Phase driver's four-high PMOS stack at a clock edge | `offset`, fast, sample 3, at 106.006 us | As above, at the stack's inner nodes. 0.5 fF on each inner node also passes. | trtol 3. |
+| BIAS_OK comparator, 250 to 350 ns after release | `wake` at tt and slow, `supply` at tt and slow | Long steps accepted up to the comparator's fast edge, after which Newton fails from the accepted point at any step. trtol of 1 or 3 passes the same deck, while reltol 1e-5, trapezoidal integration and a larger or smaller gmin do not. | Tighter truncation error control, see the last row. |
+| Phase driver's four-high PMOS stack at a clock edge | `offset`, fast, sample 3, at 106.006 us | As above, at the stack's inner nodes. 0.5 fF on each inner node, or trtol 3, passes. | As above. |
+| A level shifter of the phase driver regenerating, and a clock edge at the kit flops | `supply_step` and `wake` at fast, with trtol 3 and the logic shunt in place | As above. trtol 1, or a 10 ns step limit, passes both decks, and gmin 1e-10 does not. | trtol 1 in the fixture and in the core's bench, the value that ngspice takes itself once a d_cosim device is present. |
 
 The sequencer gate bench also needs the 100 pF VDDD decoupling of the macro fixture. Without it the fast corner stalls with the logic shunt in place.
 
