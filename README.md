@@ -83,13 +83,15 @@ In this run ngspice stopped with "timestep too small" in one of the thirty offse
 
 ## Building and testing
 
-The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command of this flow. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
+The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Magic, KLayout, Python 3 with NumPy and pytest, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command of this flow. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every leaf cell, synthesises the sequencer to a transistor netlist, and runs the macro's transfer bench at the typical corner |
-| `make test` | runs the unit tests and the whole sign-off, `signoff run signoff/ducaz.toml`, as CI does |
-| `make records` | runs the recorded cases that no row holds (forced hold capacitors, late VDD, VDD dropout, VDDD absent) |
+| `make` | netlists every leaf cell, synthesises the sequencer to its transistor and d_cosim netlists, draws the core, and runs the macro's transfer bench at the typical corner |
+| `make test` | runs the unit tests and the whole sign-off of both configurations, `signoff run signoff/ducaz.toml` and `signoff run signoff/ducaz_core.toml`, as CI does |
+| `make layout` | draws the auto-zero core with Magic from `layout/ducaz_core.tcl` into `build/layout/ducaz_core.gds` (also part of `make`) |
+| `make png` | renders the layout picture `doc/ducaz_core_layout.png` from the GDS |
+| `make records` | runs the recorded cases that no row holds (forced hold capacitors, late VDD, VDD dropout, VDDD absent, the mismatch draws of both sequencer netlists, the 50 uV readback) |
 | `make crossings` | runs every block bench at tt, slow, fast and the five crossings of the supply, temperature and passive ranges, with each corner's figures in `build/records/crossings/CORNER/spec/table.md` |
 | `signoff sim signoff/ducaz.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
@@ -98,10 +100,11 @@ The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Python 3 with NumPy
 | Folder | Content |
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic each |
-| `spice/` | `ducaz_core` (both amplifiers, switches, hold capacitors) and `ducaz` (the macro) |
+| `spice/` | `ducaz_core` (both amplifiers, switches, hold capacitors), `ducaz` (the macro) and the sequencer's d_cosim wrapper |
+| `layout/` | the Magic Tcl script that draws `ducaz_core`, and the script that renders its picture |
 | `rtl/` | the sequencer in SystemVerilog and its synthesis rules |
-| `tb/` | Icarus benches of the sequencer |
+| `tb/` | Icarus benches of the sequencer and its d_cosim top |
 | `benches/` | ngspice benches of the macro, `benches/blocks/` of single blocks, `benches/records/` of the recorded cases and the crossings configuration |
 | `ducaz/` | waveform measurements (offset, settling, tone), product code with tests in `tests/` |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `signoff/` | the two sign-off configurations (the macro, kind models, and the drawn core, kind analog), the locked limits and the open items |
 | `doc/` | design notes and the design review |
