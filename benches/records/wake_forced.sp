@@ -7,8 +7,9 @@
 * hold capacitors start at 0 V or at VDD, then power-down and release as usual
 .ic v(xdut.xcore.cm1)={forced_to_vdd*vdd} v(xdut.xcore.cm2)={forced_to_vdd*vdd}
 .ic v(xdut.xcore.cn1)={forced_to_vdd*vdd} v(xdut.xcore.cn2)={forced_to_vdd*vdd}
+* full-scale output, 100 mV at the top common mode
 vvdd vdd_src 0 {vdd}
-vsensp sensp_src 0 0.1
+vsensp sensp_src 0 0.4
 vsensn sensn_src 0 0.3
 
 .option method=gear reltol=1e-4
