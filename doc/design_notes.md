@@ -85,6 +85,8 @@ The sequencer gate bench also needs the 100 pF VDDD decoupling of the macro fixt
 
 **ngspice control syntax.** In `.control`, `let x = a > b` takes `>` as output redirection and silently gives `a`, so the benches compare with `gt`, `ge` and `lt`. A measure of `v(a,b)` on hierarchical nodes fails, so the difference is built with `let` first.
 
+**Forced wake-up record out of range.** The first cut's forced-capacitor wake-up deck drove SENSP at 0.1 V against SENSN at 0.3 V, 200 mV below the input range, so OUT sat at 4 mV against ground and the record measured nothing. It now drives 100 mV at the top common mode, the full-scale output of 2.5 V.
+
 ## Block figures
 
 These come from the block benches through `signoff sim signoff/ducaz.toml BENCH --corner CORNER`, on the schematic.
