@@ -2,7 +2,7 @@
 
 Ducaz is an auto-zero sense amplifier hard macro on IHP SG13G2. It senses the low-side laser-bias shunt of an optical transceiver at a gain of 20 for the monitor ADC, beside the SerDes digital rails, and holds its residual offset without trim. A nested continuous-time auto-zero opamp sits inside a four-resistor rppd difference network, so OUT = REF + 20 (SENSP - SENSN) with REF = 0.5 V. The main amplifier amplifies without interruption, while a null amplifier measures the main amplifier's offset every clock period and cancels it through the main amplifier's auxiliary input. The technique follows "A High Precision CMOS Opamp Suitable for ISFET Readout" (Chinese Journal of Semiconductors, 2008), sections 3 and 4, with on-chip cap_cmim hold capacitors and a 250 kHz clock.
 
-Every block is a transistor schematic, the sequencer is synthesised to the kit's standard cells, and every bench runs on the whole macro at the typical, slow and fast corners, with fixed-seed mismatch samples where matching matters. The auto-zero core is being laid out; until its extraction is in the sign-off, every figure below comes from the schematic.
+Every block is a transistor schematic, the sequencer is synthesised to the kit's standard cells, and every bench runs on the whole macro at the typical, slow and fast corners, with fixed-seed mismatch samples where matching matters. The auto-zero core (both amplifiers, the eight switches and the four hold capacitors) is drawn in Magic and simulated from its extracted capacitance in every macro bench.
 
 ## Block diagram
 
@@ -80,6 +80,14 @@ Every figure below is from the schematic (no layout is drawn yet), taken from on
 | Power-up with PD held low and the flops starting in the READY state: READY waits for the whole count | at most 0 | 0 | failures | tt | 0 | 0 | met |
 
 In this run ngspice stopped with "timestep too small" in one of the thirty offset samples (fast, sample 7) and in the typical 13 kHz tone run, so those two rows have no value at that point, and the transfer row misses at slow by 2.7 mV at the lowest output. The model and flow rows wait for parts that are not built yet. The input noise is a .noise estimate with the switches held in each phase, and the worse phase is printed. Block figures, such as the 8.2 fF on the null output node against its 10 fF target (`ota_null` bench, tt, schematic), are in the design notes.
+
+## Layout
+
+The core is drawn by `layout/ducaz_core.tcl`, which places the kit's devices and wires them by hand. It measures 152.6 um by 269.0 um (41,049 um2). The hold capacitors form a 2 by 2 array at the bottom, with Cm1 beside Cm2 and Cn1 beside Cn2, and no phase line runs over them. Above them a Metal3 channel carries the phase lines between VSS shields, then the switch row, with S3, S4, S5 and S6 in one cluster under the null output, and the two amplifiers on top, each primary pair a common-centroid cross-quad with end dummies inside its own guard rings. The null output runs on Metal4, which no phase line uses. All ports are labelled on Metal3 at the cell edge: INP, INN and VAZ on the right beside the switch row, the others on the left.
+
+![Core layout](doc/ducaz_core_layout.png)
+
+The extracted null output node holds 9.36 fF at tt (9.46 fF slow, 9.28 fF fast) against its 10 fF target, 5.79 fF of it wiring. Its largest coupling to a phase net is 0.187 fF to PHI1B, all of it inside the switch cells. These figures come from the extracted netlist of `signoff extract signoff/ducaz_core.toml ducaz_core`, with the node held at VAZ and its admittance read at 1 MHz.
 
 ## Building and testing
 
