@@ -127,19 +127,23 @@ the corners and the drawn core.
        sign, from a term that no note explained.
      - Blocks the model rows, limits the stretch row.
      - The blanket node shunt, which put about 18 fF on the null output, is
-       gone, and alpha_m is 5. The nominal residual reads 1.37 uV at tt.
-       The block bench of the matched switch pairs that splits the term is
-       listed as an open item.
-     - ``offset`` bench at tt with no mismatch. The block bench is open.
+       gone, and alpha_m is 5. The nominal residual reads 1.37 uV at tt on
+       the schematic. A block bench of the core in its closed loop with
+       bench phases splits the term: matched-pair pedestals of about
+       -51 uV that cancel between the two loops because alpha_m is half of
+       alpha_n, and a charge-sharing term far below the plan's formula.
+     - ``injection`` bench at every corner, and ``offset`` at tt with no
+       mismatch, recorded in the design notes.
    * - 12
      - A node shunt of 10 fF and 1 TOhm on every node doubled the null
        output node and still let 2 of 48 runs stop.
      - Voids rows at single corners and distorts the offset.
      - The shunt is removed. The stalls are mended where they occur: a
        scoped 10 fF load on the logic's own nodes where the sequencer runs
-       as transistors, trtol 3 for the BIAS_OK comparator and the phase
-       driver's stacks, and nodesets of the power-down state for the
-       operating point. The design notes give each case.
+       as transistors, trtol 1 for the regenerative edges (BIAS_OK
+       comparator, level shifters, gate stacks), and supplies ramped from
+       zero so that the operating point always converges. The design notes
+       give each case.
      - A whole sign-off with no run stopped; no ``cshunt`` in any deck.
    * - 13
      - The macro cost 8.6 to 15 CPU-s a clock period against 3 s
@@ -201,8 +205,9 @@ the corners and the drawn core.
      - Threatens the nominal model row and both offset rows.
      - S3 to S6 in one cluster at the null output, NOUT in a metal that no
        phase line shares or crosses, with VSS on both sides.
-     - Extracted NOUT capacitance and phase coupling. The core is not drawn
-       yet, so this is open.
+     - Extracted NOUT capacitance, 9.36 fF at tt against 10 fF, and its
+       phase coupling, at most 0.187 fF (PHI1B), all inside the switch
+       cells. Recorded in the README.
    * - 21
      - ngspice draws mismatch in netlist order, and the sequencer came
        first, so one seed named different circuits in the d_cosim and the
