@@ -9,7 +9,7 @@
 .include build/xschem/ducaz_output_stage.spice
 .include build/xschem/ducaz_gain_network.spice
 .include ../spice/ducaz_core.spice
-.param vdd=3.3 period=4u gap=8n edge=2n release=1u
+.param vdd=3.3 period=4u gap=8n edge=2n release=2u
 
 * Skew the lines as the phase driver does at tt. Each B line leads its phase
 * and the R and RB lines lag it, so S4 and S6 open about 1 ns after S3 and S5.
@@ -17,7 +17,11 @@
 
 * supplies
 vvdd vdd_src 0 {vdd}
-rvdd vdd_src vdd 1
+
+* Ramp the supply from zero over the first microsecond, as the macro fixture does,
+* so the operating point is solved at zero and the rppd strings stay in range.
+bvdd vdd_ramp 0 v=v(vdd_src)*min(time/1u, 1)
+rvdd vdd_ramp vdd 1
 cdecvdd vdd 0 100p
 ven en 0 {vdd}
 venb enb 0 0
@@ -63,8 +67,8 @@ xwrst rst 0 cparasitic C=50f
 xwrstb rstb 0 cparasitic C=50f
 
 * input at 0 V differential, common mode moved from 0 to 0.3 V between the windows
-vsensp sensp_src 0 pwl(0 0 46u 0 51u 0.3)
-vsensn sensn_src 0 pwl(0 0 46u 0 51u 0.3)
+vsensp sensp_src 0 pwl(0 0 78u 0 83u 0.3)
+vsensn sensn_src 0 pwl(0 0 78u 0 83u 0.3)
 vref ref_src 0 0.5
 rsensp sensp_src sensp 10
 rsensn sensn_src sensn 10
@@ -83,7 +87,7 @@ xwout out 0 cparasitic C=30f
 xwvaz vaz 0 cparasitic C=50f
 
 .option method=gear reltol=1e-4 trtol=1
-.tran 20n 96.1u 0 20n
+.tran 20n 128.1u 0 20n
 .save v(out) v(ref) v(sensp) v(sensn) v(inp) v(inn)
 .control
 run
