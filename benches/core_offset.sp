@@ -9,7 +9,7 @@
 .include build/xschem/ducaz_output_stage.spice
 .include build/xschem/ducaz_gain_network.spice
 .include ../spice/ducaz_core.spice
-.param vdd=3.3 period=4u gap=8n edge=2n release=2u
+.param vdd=3.3 period=4u gap=8n edge=2n release=10u
 
 * Skew the lines as the phase driver does at tt. Each B line leads its phase
 * and the R and RB lines lag it, so S4 and S6 open about 1 ns after S3 and S5.
@@ -26,17 +26,18 @@ cdecvdd vdd 0 100p
 ven en 0 {vdd}
 venb enb 0 0
 
-* Start in phi1 with RST held until release, so that every hold node has a DC path.
+* Hold phi1 and RST until release, as the sequencer does, so that every hold node
+* has a DC path, then run the phases.
 .param open1={period/2 - gap - edge/2} low1={period/2 + gap - edge}
 .param close2={period/2 - edge/2} high2={period/2 - gap - edge}
-vphi1 phi1_src 0 pulse({vdd} 0 {open1} {edge} {edge} {low1} {period})
-vphi1b phi1b_src 0 pulse(0 {vdd} {open1 - lead} {edge} {edge} {low1} {period})
-vphi1r phi1r_src 0 pulse({vdd} 0 {open1 + lag} {edge} {edge} {low1} {period})
-vphi1rb phi1rb_src 0 pulse(0 {vdd} {open1 + lagb} {edge} {edge} {low1} {period})
-vphi2 phi2_src 0 pulse(0 {vdd} {close2} {edge} {edge} {high2} {period})
-vphi2b phi2b_src 0 pulse({vdd} 0 {close2 - lead} {edge} {edge} {high2} {period})
-vphi2r phi2r_mid 0 pulse(0 {vdd} {close2 + lag} {edge} {edge} {high2} {period})
-vphi2rb phi2rb_mid 0 pulse({vdd} 0 {close2 + lagb} {edge} {edge} {high2} {period})
+vphi1 phi1_src 0 pulse({vdd} 0 {release + open1} {edge} {edge} {low1} {period})
+vphi1b phi1b_src 0 pulse(0 {vdd} {release + open1 - lead} {edge} {edge} {low1} {period})
+vphi1r phi1r_src 0 pulse({vdd} 0 {release + open1 + lag} {edge} {edge} {low1} {period})
+vphi1rb phi1rb_src 0 pulse(0 {vdd} {release + open1 + lagb} {edge} {edge} {low1} {period})
+vphi2 phi2_src 0 pulse(0 {vdd} {release + close2} {edge} {edge} {high2} {period})
+vphi2b phi2b_src 0 pulse({vdd} 0 {release + close2 - lead} {edge} {edge} {high2} {period})
+vphi2r phi2r_mid 0 pulse(0 {vdd} {release + close2 + lag} {edge} {edge} {high2} {period})
+vphi2rb phi2rb_mid 0 pulse({vdd} 0 {release + close2 + lagb} {edge} {edge} {high2} {period})
 vrst rst_src 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)
 vrstb rstb_src 0 pwl(0 0 {release} 0 {release + edge} {vdd})
 

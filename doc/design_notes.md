@@ -85,6 +85,8 @@ The sequencer gate bench also needs the 100 pF VDDD decoupling of the macro fixt
 
 **ngspice control syntax.** In `.control`, `let x = a > b` takes `>` as output redirection and silently gives `a`, so the benches compare with `gt`, `ge` and `lt`. A measure of `v(a,b)` on hierarchical nodes fails, so the difference is built with `let` first.
 
+**Core bench settling.** The core's offset bench first released its hold capacitors 1 us after a supply ramp, while VAZ was still charging its bypass capacitor, and ran the phases through reset. The loops then started from an error of about 11 mV at the input and needed more than 50 us to settle: the first window read up to 128 uV at slow against 8 uV in the second (`core_offset`, slow, ten samples, extracted core). The bench now holds phi1 and RST until 10 us, as the sequencer does after BIAS_OK, and both windows then agree within the network's common-mode share.
+
 **Forced wake-up record out of range.** The first cut's forced-capacitor wake-up deck drove SENSP at 0.1 V against SENSN at 0.3 V, 200 mV below the input range, so OUT sat at 4 mV against ground and the record measured nothing. It now drives 100 mV at the top common mode, the full-scale output of 2.5 V.
 
 ## Block figures
