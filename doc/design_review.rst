@@ -67,9 +67,9 @@ the corners and the drawn core.
        a held capacitor by about 25 mV/ms while READY stays high.
      - Degrades a margin outside the specified operation.
      - None in this design. The clock is supplied by the system, and the
-       datasheet states that OUT and READY are valid only while CLK runs. A
-       clock-loss detector is an open item.
-     - None yet. Listed as an open item.
+       README states that OUT and READY are valid only while CLK runs. A
+       clock-loss detector is later work, outside the specification.
+     - None. The caveat stands in the README.
    * - 6
      - In phi2 the null path's gain at 1 kHz exceeds the main path's by
        about 40, so the input noise is the null amplifier's. A noise run

@@ -49,6 +49,8 @@ In phase 1 the null amplifier's primary inputs are shorted and it zeroes itself 
 
 While PD is high, and while BIAS_OK is low, the sequencer holds both phases low and reset high, and READY low. The bias enable follows PD directly through the phase driver. After release the sequencer synchronises the release in two flops and holds reset for one more clock period so that the hold capacitors follow VAZ up. Phase 1 is held through that reset period too, so S3 ties the null output to the shorted hold capacitors and it cannot rail. Then phase 1 follows the clock's high half and phase 2 its low half. The sequencer counts eight auto-zero cycles and raises READY. A new PD or a loss of BIAS_OK drops READY at once.
 
+OUT and READY are valid only while CLK runs. A stopped clock freezes one phase, and at 105 C switch leakage then moves a held capacitor by about 25 mV/ms while READY stays high, because the macro has no clock-loss detector.
+
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), taken from one whole sign-off run, `signoff run signoff/ducaz.toml` in a fresh clone through `.ci/run`. Each row holds over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and the offset rows over ten fixed-seed mismatch samples at each corner. The macro benches run the sequencer as transistors of the kit's standard cells.
