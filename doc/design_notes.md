@@ -121,6 +121,9 @@ These runs hold cases that no row holds. `make records` runs them, and their res
 | Case | Run | Result |
 |---|---|---|
 | VDDD at 0 V, VDD ramped, latch states forced both ways | `phase_driver_novddd`, slow and fast, block bench | every shifter settles to the power-down state, PHI1 and PHI2 never both high, worst I(VDD) 0.83 nA at slow and 2.7 nA at fast |
+| The same, rerun after the node shunt was removed | `phase_driver_novddd`, slow and fast, block bench | fast: every shifter settles to the power-down state, PHI1 and PHI2 never both high, worst I(VDD) 2.74 nA; slow: failed, the operating point did not converge (gmin and source stepping failed), the forced latch states were lost and the measures of the enable's fall found nothing, so the case has no figure at slow in this run |
+| One seed, one draw, with either sequencer netlist | `mismatch_cosim` and `mismatch_gates`, tt, two samples, extracted core | delvto of `xmain.xminpa` is 891.67 uV for seed 1 and -684.30 uV for seed 2 in both variants |
+| 50 uV planted between the SENSP pin and R3 | `offset` with `plant` at 0 and 50 uV, tt, no mismatch, extracted core, reltol 1e-4 | the residual moves from -3.139 to -53.139 uV in the first window and from -2.704 to -52.703 uV in the second, 50.0 uV within 0.1%, so reltol 1e-4 is tight enough for the offset figures |
 | VDD 20 us dropout while awake, READY must stay low until OUT settles | `vdd_dropout`, fast, macro, before the BIAS_OK fix | failed: READY stayed at VDDD (1.32 V at 64 us) through the dropout; fixed in the phase driver, see above |
 | VDD 20 us dropout, after the BIAS_OK fix | `vdd_dropout`, slow and fast, extracted core | READY at most 6.2 uV during the dropout; after VDD returns at 80 us, OUT settles in 31.2 us (slow) and 24.0 us (fast) and READY rises 12.8 us and 20.0 us after that |
 | VDD 100 us after VDDD, release at 1 us | `late_vdd`, slow and fast, extracted core | fast: OUT settles 27.1 us after VDD arrives and READY rises 16.9 us later; slow: failed, ngspice stopped with "timestep too small" at 124 us, 19 us into the VDD ramp, naming the phase driver's level shifter node `l_p1`, so the case has no figure at slow |
