@@ -53,27 +53,27 @@ OUT and READY are valid only while CLK runs. A stopped clock freezes one phase, 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), taken from one whole sign-off run, `signoff run signoff/ducaz.toml` in a fresh clone through `.ci/run`. Each row holds over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and the offset rows over ten fixed-seed mismatch samples at each corner. The macro benches run the sequencer as transistors of the kit's standard cells.
+The figures below come from one whole sign-off run, `signoff run signoff/ducaz.toml`, made by `.ci/run` in a fresh clone with an empty HOME. Every macro bench simulates the auto-zero core from its drawn layout, extracted C only, and the other blocks (bias, phase driver, output stage, gain network, the sequencer's kit cells) from their schematics, which signoff reports as "on the schematic". Each row holds over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and the offset rows over ten fixed-seed mismatch samples at each corner. The offset, supply step, tone and transfer benches run the sequencer's gate netlist in Icarus through d_cosim, and the wake-up and supply current benches run it as transistors of the kit's cells.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual input offset of the auto-zero amplifier, untrimmed, worst of a fixed-seed mismatch run, extracted core | at most 100 |  | uV |  |  |  | not measured |
-| Residual input offset, stretch goal, same conditions | at most 25 |  | uV |  |  |  | not measured (stretch) |
-| Power-down release until the output stays within 2 mV of its final value | at most 60 | 24.388 | us | fast | 23.473 | 24.388 | met on the schematic |
-| Time of the READY rise less the settling time | at least 0 | 17.614 | us | fast | 17.614 | 18.529 | met on the schematic |
-| Rejection of a 13 kHz, 50 mVpp tone on VDD, referred to the input, extracted core | at least 40 |  | dB |  |  |  | not measured |
-| Change of the settled offset after a 100 mV supply step | at most 20 | 0.3022 | uV | fast | 0.0495 | 0.3022 | met on the schematic |
-| Active current from VDD and VDDD | at most 200 | 77.566 | uA | tt | 77.566 | 77.566 | met on the schematic |
-| Power-down current from VDD and VDDD | at most 1000 | 567.03 | nA | fast | 67.146 | 567.03 | met on the schematic |
-| Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 | 3.0717 | mV | tt | 3.0717 | 3.0717 | met on the schematic |
-| Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 | 7.6592 | mV | slow | 1.239 | 7.6592 | missed on the schematic |
-| Phase margin of the gain-20 loop with the switches held in phase 1 | at least 45 | 87.944 | deg | fast | 87.944 | 88.549 | met on the schematic |
-| Phase margin of the gain-20 loop with the switches held in phase 2 | at least 45 | 71.455 | deg | tt | 71.455 | 75.036 | met on the schematic |
-| Bias start-up from every node at zero to 90% of its final current | at most 10 | 1.145 | us | slow | 0.91021 | 1.145 | met on the schematic |
+| Residual input offset of the macro, the error of OUT referred to SENSP - SENSN, untrimmed, worst of a fixed-seed mismatch run, extracted core | at most 100 | 31.603 | uV | slow sample 10 | 1.0692 | 31.603 | met on the schematic |
+| Residual input offset, stretch goal, same conditions | at most 25 | 31.603 | uV | slow sample 10 | 1.0692 | 31.603 | missed on the schematic (stretch) |
+| Power-down release until the output stays within 2 mV of its final value | at most 60 | 31.855 | us | slow | 23.579 | 31.855 | met on the schematic |
+| Time of the READY rise less the settling time | at least 0 | 10.148 | us | slow | 10.148 | 18.422 | met on the schematic |
+| Rejection of a 13 kHz, 50 mVpp tone on VDD, referred to the input, extracted core | at least 40 | 78.467 | dB | slow | 78.467 | 80.69 | met on the schematic |
+| Change of the settled offset after a 100 mV supply step | at most 20 | 0.1423 | uV | fast | 0.0351 | 0.1423 | met on the schematic |
+| Active current from VDD and VDDD | at most 200 | 77.578 | uA | tt | 77.578 | 77.578 | met on the schematic |
+| Power-down current from VDD and VDDD | at most 1000 | 556.73 | nA | fast | 62.201 | 556.73 | met on the schematic |
+| Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 | 0.6756 | mV | tt | 0.6756 | 0.6756 | met on the schematic |
+| Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 | 1.0548 | mV | fast | 0.19761 | 1.0548 | met on the schematic |
+| Phase margin of the gain-20 loop with the switches held in phase 1 | at least 45 | 75.333 | deg | fast | 75.333 | 77.829 | met on the schematic |
+| Phase margin of the gain-20 loop with the switches held in phase 2 | at least 45 | 56.196 | deg | fast | 56.196 | 58.736 | met on the schematic |
+| Bias start-up from every node at zero to 90% of its final current | at most 10 | 1.1477 | us | slow | 0.91291 | 1.1477 | met on the schematic |
 | Model against transistors, nominal residual, as a fraction of the larger of 20% and 3 uV | at most 1 |  | fraction of band |  |  |  | not measured |
 | Model against transistors, 5 mV threshold shift on one main-pair device | at most 1 |  | fraction of band |  |  |  | not measured |
 | Model against transistors, 5 mV threshold shift on one null-pair device | at most 1 |  | fraction of band |  |  |  | not measured |
-| Input noise at 1 kHz, a .noise estimate of the frozen phase | at most 60 | 120.25 | nV/rtHz | fast | 94.883 | 120.25 | missed on the schematic (stretch) |
+| Input noise at 1 kHz, a .noise estimate of the frozen phase | at most 60 | 122.68 | nV/rtHz | fast | 95.757 | 122.68 | missed on the schematic (stretch) |
 | Self-checking sequencer bench around the reference model, power-down in mid-count included | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Outputs that are unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Violations after detailed routing in the kit's stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
@@ -81,7 +81,15 @@ Every figure below is from the schematic (no layout is drawn yet), taken from on
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Power-up with PD held low and the flops starting in the READY state: READY waits for the whole count | at most 0 | 0 | failures | tt | 0 | 0 | met |
 
-In this run ngspice stopped with "timestep too small" in one of the thirty offset samples (fast, sample 7) and in the typical 13 kHz tone run, so those two rows have no value at that point, and the transfer row misses at slow by 2.7 mV at the lowest output. The model and flow rows wait for parts that are not built yet. The input noise is a .noise estimate with the switches held in each phase, and the worse phase is printed. Block figures, such as the 8.2 fF on the null output node against its 10 fF target (`ota_null` bench, tt, schematic), are in the design notes.
+The model and flow rows wait for parts that are not built yet, and they stand in `signoff/pending`. The input noise is a .noise estimate with the switches held in each phase, and the worse phase is printed. The stretch offset row is missed by 3 of the 30 samples, where the gain network's mismatch sets most of the figure (its share reaches -27.1 uV in the same run).
+
+The core's own configuration, `signoff run signoff/ducaz_core.toml`, passes DRC, LVS and extraction of the drawn core and judges its offset row on the extracted core in its gain-20 loop, with the other blocks as schematics and the phases from the bench.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Residual input offset of the extracted auto-zero core in its gain-20 loop, the error of OUT referred to the input, untrimmed, worst of a fixed-seed mismatch run | at most 100 | 16.358 | uV | fast sample 9 | 1.0395 | 16.358 | met |
+
+That run ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, and took 2882 s in all. The planted faults (the Miller capacitor at a quarter of its area, the reference switch S6 with its two clock lines crossed) were both caught. Block figures, design failures and recorded cases are in `doc/design_notes.md`, and the review findings in `doc/design_review.rst`.
 
 ## Layout
 

@@ -112,7 +112,33 @@ The raw offset sigma from a ten-sample fixed-seed mismatch run at tt is 1.37 mV 
 
 ## Simulation time
 
-The whole macro with the sequencer as transistors costs 8.6 s of CPU per clock period in the supply bench and 15 s in the transfer bench at the typical corner (ngspice's own analysis time in the CI run), against the 3 s budgeted. The whole sign-off spent 2149 to 2538 s in its specification check on 8 cores, and a CI run took 36 to 44 minutes in all (2158 s for the last one), over the 30 minutes aimed at. The thirty offset samples take about half of it. Running the sequencer through d_cosim in the offset bench is the planned remedy.
+The first cut, with the sequencer as transistors and the node shunt, cost 8.6 s of CPU per clock period in the supply bench and 15 s in the transfer bench at tt, against the 3 s budgeted, and a CI run took 36 to 44 minutes.
+
+One offset sample at tt costs these, in ngspice's user time for the 124 us deck (31 clock periods):
+
+| Sequencer, core, trtol | CPU (s) | CPU per clock period (s) | Run |
+|---|---|---|---|
+| transistors, schematic, 7, node shunt | 237 | 7.6 | `offset`, tt, no mismatch, first cut's netlist |
+| d_cosim, schematic, 7 | 91.5 | 2.95 | same, d_cosim variant |
+| d_cosim, schematic, 1 | 141.5 | 4.6 | same, trtol forced to 1 by the XSPICE device |
+| d_cosim, extracted core, 1 | 201 | 6.5 | same, with the drawn core, the readback record's deck |
+
+So the 3 s target is met only by the schematic at trtol 7, which stalls now and then. The extracted core and trtol 1 each cost about 1.5 times.
+
+The fresh-clone CI run that made the README's figures took 2882 s in all, with the macro's specification check at 2477 s and the core's at 355 s, and 311 minutes of CPU. During its first 25 minutes the recorded runs shared the eight cores with it, so a CI run alone should be shorter, but it stays above the 30 minutes aimed at. The wall time of each run in that sign-off, eight runs at a time, is below, with every run on one thread.
+
+| Bench | Runs | Wall time of one run (s) | Sum (s) |
+|---|---|---|---|
+| offset | 30 | 222 to 501 | 9813 |
+| wake | 3 | 542 to 1294 | 2386 |
+| psrr | 3 | 569 to 1015 | 2203 |
+| supply_step | 3 | 252 to 495 | 1054 |
+| transfer | 3 | 261 to 489 | 1020 |
+| supply | 3 | 170 to 432 | 774 |
+| stability, noise, startup | 9 | 3 to 30 | 104 |
+| core_offset (core configuration) | 30 | 71 to 100 | 2558 |
+
+The sum, about 19,900 s of wall time a run, is above the 14,400 CPU-s budget even allowing for the shared cores. The offset samples are half of it. Shortening them needs either a faster settle before the first window or fewer periods per window, and neither is done yet.
 
 ## Recorded cases
 
