@@ -50,9 +50,9 @@ Each note gives a failure met while the macro was built and its corners closed, 
 
 **Forced flops in the RTL bench.** An edge-triggered reset keeps forced flop values until the next edge, so the power-up case could not show the hazard. The outputs are gated with the clear level itself, and the bench keeps BIAS_OK low across clock edges in that case.
 
-**Sequencer in d_cosim.** The offset, supply_step, psrr and transfer benches run the synthesised gate netlist in Icarus through d_cosim, and the wake, supply and recorded benches keep it as transistors. Any XSPICE device makes ngspice lower trtol to 1, which made the offset bench 1.6 times slower than at ngspice's default of 7, and every macro bench now runs at 1 for the reason below. The wrapper's input bridges see a crossing only at the next analog time point, so its input timing depends on the step (about 3 ns on the gate bench's slow feedback). A compiled design runs once per ngspice process, and the wrapper's drive resistors and delay are typical values that do not follow the corner. The two variants agree in cycles on the gate bench (`sequencer_gates` and `sequencer_cosim`, tt, READY at 48.002 and 48.0016 us).
+**Sequencer in d_cosim.** The offset, supply_step, psrr and transfer benches run the synthesised gate netlist in Icarus through d_cosim, and the wake, supply and recorded benches keep it as transistors. Any XSPICE device makes ngspice lower trtol to 1, which made the offset bench 1.6 times slower than at ngspice's default of 7, and every macro bench now runs at 1 for the reason below. The wrapper's input bridges see a crossing only at the next analog time point, so its input timing depends on the step (about 3 ns on the gate bench's slow feedback). A compiled design runs once per ngspice process, and the wrapper's drive resistors and delay are typical values that do not follow the corner. The two variants agree in cycles on the gate bench (`sequencer_gates` and `sequencer_cosim`, tt, schematic, READY at 48.002 and 48.0016 us).
 
-**Mismatch draws in netlist order.** ngspice draws the mismatch values as it expands the instances, so with the sequencer first its 26 cells shifted every analog draw between the two variants. The sequencer is now the last instance of `ducaz`. On the main primary-pair device `xmain.xminpa` both variants then give delvto = 891.666 uV for seed 1 and -684.297 uV for seed 2, while with the sequencer first the transistor variant gave -858.0 and -347.5 uV (`mismatch_cosim`, `mismatch_gates`, tt, `--schematic --samples 2`).
+**Mismatch draws in netlist order.** ngspice draws the mismatch values as it expands the instances, so with the sequencer first its 26 cells shifted every analog draw between the two variants. The sequencer is now the last instance of `ducaz`. On the main primary-pair device `xmain.xminpa` both variants then give delvto = 891.666 uV for seed 1 and -684.297 uV for seed 2, while with the sequencer first the transistor variant gave -858.0 and -347.5 uV (`mismatch_cosim`, `mismatch_gates`, tt, schematic, `--schematic --samples 2`).
 
 ## Benches
 
@@ -81,7 +81,7 @@ The sequencer gate bench also needs the 100 pF VDDD decoupling of the macro fixt
 
 **Held-phase ties.** The static loop tied the open hold capacitors to VAZ through 1 TOhm. At 105 C about 2 pA of switch leakage pulled them to about 3 V, which turned off an aux pair and put the stability and noise benches at a wrong operating point. The ties are 1 GOhm now, which holds the nodes within about 10 mV of VAZ with a pole at about 26 Hz, below every sweep.
 
-**Systematic residual term.** With no mismatch the macro's residual reads -1.37 uV at tt (`offset`, before the trtol change), down from 11.0 uV in the first cut, where the node shunt put about 18 fF on the null output and alpha_m was 10. The `injection` bench runs the core in its closed gain-20 loop with bench phases (2 ns edges, 8 ns non-overlap, line skews from the `phase_driver` bench) and splits the term. The matched pairs do not cancel differentially: the pair difference steps by -51.6 uV on Cn and -51.1 uV on Cm at tt (-21 at slow, -83 at fast), and the two input-referred terms nearly cancel because alpha_m is half of alpha_n (+5.4 and -5.3 uV at tt). The null output swings about 50 mV while it floats in the non-overlap gap. With the node's 8.2 fF the charge-sharing formula gives 12.7 uV, but the charge that lands on the pair within 5 ns of closing implies only 0.1 to 3.7 fF, so the formula overstates the term about ninefold. The bench's own residual is +0.21 uV at tt against the macro's -1.37 uV, so the real phase driver's edges, not modelled there, are still part of the term.
+**Systematic residual term.** With no mismatch the macro's residual reads -1.37 uV at tt (`offset`, schematic core, before the trtol change), down from 11.0 uV in the first cut, where the node shunt put about 18 fF on the null output and alpha_m was 10. The `injection` bench runs the core in its closed gain-20 loop with bench phases (2 ns edges, 8 ns non-overlap, line skews from the `phase_driver` bench) and splits the term. The matched pairs do not cancel differentially: the pair difference steps by -51.6 uV on Cn and -51.1 uV on Cm at tt (-21 at slow, -83 at fast), and the two input-referred terms nearly cancel because alpha_m is half of alpha_n (+5.4 and -5.3 uV at tt). The null output swings about 50 mV while it floats in the non-overlap gap. With the node's 8.2 fF the charge-sharing formula gives 12.7 uV, but the charge that lands on the pair within 5 ns of closing implies only 0.1 to 3.7 fF, so the formula overstates the term about ninefold (`injection`, schematic). The bench's own residual is +0.21 uV at tt against the macro's -1.37 uV, so the real phase driver's edges, not modelled there, are still part of the term.
 
 **ngspice control syntax.** In `.control`, `let x = a > b` takes `>` as output redirection and silently gives `a`, so the benches compare with `gt`, `ge` and `lt`. A measure of `v(a,b)` on hierarchical nodes fails, so the difference is built with `let` first.
 
