@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 CELLS := ducaz_bias ducaz_ota_main ducaz_ota_null ducaz_output_stage ducaz_switch ducaz_phase_driver ducaz_gain_network
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all views netlists layout png transfer test records crossings clean
+.PHONY: all views netlists layout png transfer test records crossings redraw-check clean
 all: views transfer
 
 views: netlists sequencer layout
@@ -24,6 +24,23 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	@grep -q "^\.subckt $*" $@ && ! grep -q "IS MISSING" $@ || { echo "bad netlist $@"; rm -f $@; exit 1; }
+
+# Check the redrawn leaves once
+# Each leaf's netlist is compared with the one that its schematic wrote at
+# REDRAW_BASE, the last commit before the redraw. Nets may be renamed one for one.
+REDRAW_BASE ?= dc35080
+REDRAW_DIR := build/redraw
+
+redraw-check: netlists
+	@mkdir -p $(REDRAW_DIR)/old $(HOME)/.xschem
+	@failed=""; \
+	for cell in $(CELLS); do \
+	  git show $(REDRAW_BASE):xschem/$$cell.sch > $(REDRAW_DIR)/old/$$cell.sch || exit 1; \
+	  xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(REDRAW_DIR)/old -N $$cell.spice $(REDRAW_DIR)/old/$$cell.sch > /dev/null 2>&1 || exit 1; \
+	  $(PYTHON) xschem/compare_netlists.py $(REDRAW_DIR)/old/$$cell.spice build/xschem/$$cell.spice || failed="$$failed $$cell"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "redraw-check: differs at$$failed"; exit 1; fi
 
 -include rtl/sequencer.mk
 
