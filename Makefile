@@ -43,6 +43,7 @@ redraw-check: netlists
 	if [ -n "$$failed" ]; then echo "redraw-check: differs at$$failed"; exit 1; fi
 
 -include rtl/sequencer.mk
+include flow/flow.mk
 
 # Draw the core
 # Magic exits 0 even when the script stops on an error, so the old GDS is

@@ -81,7 +81,7 @@ The figures below come from one whole sign-off run, `signoff run signoff/ducaz.t
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Power-up with PD held low and the flops starting in the READY state: READY waits for the whole count | at most 0 | 0 | failures | tt | 0 | 0 | met |
 
-The model and flow rows wait for parts that are not built yet, and they stand in `signoff/pending`. The input noise is a .noise estimate with the switches held in each phase, and the worse phase is printed. The stretch offset row is missed by 3 of the 30 samples, where the gain network's mismatch sets most of the figure (its share reaches -27.1 uV in the same run).
+The model rows wait for the Python model, which is not built yet, and they stand in `signoff/pending`. The flow rows were built after that run, and `signoff sim signoff/ducaz.toml flow --corner tt` meets all three (0 violations, 1198.6 ns of setup slack and 0.121 ns of hold slack), as the section Sequencer flow of the design notes records. The input noise is a .noise estimate with the switches held in each phase, and the worse phase is printed. The stretch offset row is missed by 3 of the 30 samples, where the gain network's mismatch sets most of the figure (its share reaches -27.1 uV in the same run).
 
 The core's own configuration, `signoff run signoff/ducaz_core.toml`, passes DRC, LVS and extraction of the drawn core and judges its offset row on the extracted core in its gain-20 loop, with the other blocks as schematics and the phases from the bench.
 
@@ -101,7 +101,7 @@ The extracted null output node holds 9.36 fF at tt (9.46 fF slow, 9.28 fF fast) 
 
 ## Building and testing
 
-The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Magic, KLayout, Python 3 with NumPy and pytest, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command of this flow. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
+The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Magic, KLayout, OpenROAD with its flow scripts (ORFS) in `$FLOW_HOME`, Python 3 with NumPy and pytest, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command of this flow. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
@@ -111,6 +111,7 @@ The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Magic, KLayout, Pyt
 | `make png` | renders the layout picture `doc/ducaz_core_layout.png` from the GDS |
 | `make records` | runs the recorded cases that no row holds (forced hold capacitors, late VDD, VDD dropout, VDDD absent, the mismatch draws of both sequencer netlists, the 50 uV readback) |
 | `make crossings` | runs every block bench at tt, slow, fast and the five crossings of the supply, temperature and passive ranges, with each corner's figures in `build/records/crossings/CORNER/spec/table.md` |
+| `make flow` | places and routes the sequencer with the kit's stock OpenROAD flow in `build/flow` and prints its routing violations and its worst setup and hold slack |
 | `signoff sim signoff/ducaz.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
 ## Files
@@ -121,6 +122,7 @@ The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Magic, KLayout, Pyt
 | `spice/` | `ducaz_core` (both amplifiers, switches, hold capacitors), `ducaz` (the macro) and the sequencer's d_cosim wrapper |
 | `layout/` | the Magic Tcl script that draws `ducaz_core`, and the script that renders its picture |
 | `rtl/` | the sequencer in SystemVerilog and its synthesis rules |
+| `flow/` | the sequencer's OpenROAD flow: its ORFS configuration, constraints and report script |
 | `tb/` | Icarus benches of the sequencer and its d_cosim top |
 | `benches/` | ngspice benches of the macro, `benches/blocks/` of single blocks, `benches/records/` of the recorded cases and the crossings configuration |
 | `ducaz/` | waveform measurements (offset, settling, tone), product code with tests in `tests/` |

@@ -184,3 +184,27 @@ No block stopped working. The figures that moved furthest from the span of tt, s
 | Held-phase transfer error, phase 1, not auto-zeroed (mV) | transfer_static | 1.76, 1.22, 2.64 | 3.28 (ff_passives_wcs) |
 
 The held-phase transfer error is about 21 times the main amplifier's raw offset, which the clocked loop cancels, so it is not a transfer figure. Note that `output_stage` feeds the stage from its own 1 uA reference, and its swing test runs at a fixed 3.0 V, so those parts do not move with the crossing. `sequencer_gates` has no VDD, so ss_cold_high repeats slow and ff_hot_low repeats fast there.
+
+## Sequencer flow
+
+`make flow` places and routes the sequencer from `rtl/ducaz_sequencer.sv` with the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2), in `build/flow`, and prints the figures of the rows `sequencer_route`, `sequencer_setup_slack` and `sequencer_hold_slack`. The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the kit's standard cells together, with a 5% derate on every delay. When it has finished, the script loads the final database and its extracted parasitics into OpenROAD again with both Liberty files and the same constraints, and it takes the worse corner for each slack. Every port other than CLK is given a fifth of the 4 us period outside the block, with a minimum of 0. The routing violations are those that detailed routing leaves, plus any signal net without wires in the final database. The clock tree is built in clusters of 8 sinks at most, because Liberty's fanout limit of 8 binds the tree too, and the tracks of Metal1 to Metal5 are put on the cell grid (0.48 um by 0.42 um) with 30% of the routing capacity held back. If you change the RTL or the constraints, run `signoff sim signoff/ducaz.toml flow --corner tt` to judge the three rows.
+
+The figures below come from that command (run `ducaz.sim.flow`).
+
+| Figure | Value |
+|---|---|
+| Cells, fill excluded | 51 |
+| Cell area | 734.8 um2 |
+| Die | 94.94 um by 94.94 um |
+| Violations after detailed routing | 0 |
+| Worst setup slack | 1198.59 ns (slow) |
+| Worst hold slack | 0.121 ns (fast) |
+| Run time, flow and report on two threads | 54 s |
+
+The 51 cells are 27 logic cells (7 of them flops), 15 clock-tree cells, 8 port buffers and one buffer added at placement. ORFS synthesises the RTL with its own script, so its logic differs from the 26 cells that `make sequencer` writes for the benches. The worst setup path starts at the falling edge of CLK and passes through the phase gates to PHI2, because the phases follow the clock without a register. The worst hold check is the removal check of PD at the `done` flop. The report script on the same database without the derate gives 1198.66 ns and 0.127 ns.
+
+**Grid wider than the core.** At 30% utilization the core was 41.76 um wide, and the stock grid stopped with PDN-0185 because its TopMetal1 straps need 40 um beside their 13.6 um offset. The utilization is now 15%.
+
+**Fill after detailed routing.** The stock flow places fill cells after detailed routing, so its violation count never sees them, and the platform's fill list includes decap cells, which carry Metal1 across their area. Only `sg13g2_fill_1` and `sg13g2_fill_2` are used, and they are placed just before detailed routing (738 cells), which ends with no violation.
+
+The planted fault `ready_kept_on_bias_loss` clears READY with PD alone. The sequencer bench then reports 129 failures (59 in the power-up case, 21 when the bias is lost in mid-count and 49 when it is lost after READY), against none without the fault, so the row `sequencer_bench` catches it.
