@@ -125,6 +125,10 @@ set cycles = "$&cycles"
 
 * measure the gains and the capacitances
 op
+let result = i(vnout)
+set null_current = "$&result"
+let result = i(vmout)
+set main_current = "$&result"
 alter vnp acmag = 1
 alter vmp acmag = 1
 ac lin 1 10 10
@@ -152,7 +156,29 @@ alter vnout acmag = 1
 ac lin 1 1meg 1meg
 let result = -imag(i(vnout))/(2*pi*1e6)
 set nout_c = "$&result"
+ac lin 1 10 10
+let result = -real(i(vnout))
+set gout_null = "$&result"
 alter vnout acmag = 0
+
+* Shift one primary input device of each copy by 5 mV, for the change of its raw
+* offset. XMINPA takes the INP side, which is NP on the null and INN on the main.
+op
+let original = @n.xmaincopy.xminpa.nsg13_hv_pmos[delvto]
+let shifted = original + 5e-3
+alter @n.xmaincopy.xminpa.nsg13_hv_pmos[delvto] = $&shifted
+let original = @n.xnullcopy.xminpa.nsg13_hv_pmos[delvto]
+let shifted = original + 5e-3
+alter @n.xnullcopy.xminpa.nsg13_hv_pmos[delvto] = $&shifted
+op
+let result = i(vmout)
+set main_shifted = "$&result"
+let result = i(vnout)
+set null_shifted = "$&result"
+let shifted = @n.xmaincopy.xminpa.nsg13_hv_pmos[delvto] - 5e-3
+alter @n.xmaincopy.xminpa.nsg13_hv_pmos[delvto] = $&shifted
+let shifted = @n.xnullcopy.xminpa.nsg13_hv_pmos[delvto] - 5e-3
+alter @n.xnullcopy.xminpa.nsg13_hv_pmos[delvto] = $&shifted
 
 tran 1n $stop 0 $dt
 let cn_pair = v(xcore.cn1) - v(xcore.cn2)
@@ -339,6 +365,17 @@ let bench_cycle_change_uv = refer*(in_last - in_prev)*1e6
 let gm_null_us = gm_null*1e6
 let hold_pf = hold_c*1e12
 
+* compute the null gain and the raw offsets of the copies, each referred to its INP side
+let gain_null = gm_null/$gout_null
+let main_offset_uv = $main_current/(-$gm_main)*1e6
+let null_offset_uv = $null_current/$gm_null*1e6
+let main_shift_uv = ($main_shifted - $main_current)/(-$gm_main)*1e6
+let null_shift_uv = ($null_shifted - $null_current)/$gm_null*1e6
+let cm_level_uv = cm_before*1e6
+let cn_level_uv = cn_before*1e6
+let cm_close_step_uv = step_phi2*1e6
+let cn_close_step_uv = step_phi1*1e6
+
 * print the figures
 set figures = ( gm_null_us alpha_n alpha_m hold_pf cn_pedestal_uv cm_pedestal_uv cn_droop_uv cn_input_uv cm_input_uv )
 foreach edge s2_close s2_open s1_close s1_open
@@ -349,6 +386,8 @@ end
 set figures = ( $figures dv_phi1_mv dv_phi2_mv gap_swing_phi1_mv gap_swing_phi2_mv cp_node_ff cp_phi1_ff cp_phi2_ff )
 set figures = ( $figures share_phi1_uv share_phi2_uv charge_sharing_uv charge_sharing_moved_uv systematic_uv )
 set figures = ( $figures bench_amplifier_uv bench_residual_uv bench_phi1_uv bench_phi2_uv bench_cycle_change_uv )
+set figures = ( $figures gain_null main_offset_uv null_offset_uv main_shift_uv null_shift_uv cm_level_uv cn_level_uv )
+set figures = ( $figures cm_close_step_uv cn_close_step_uv )
 foreach name $figures
   let value = $name
   echo "$name = $&value"
