@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 CELLS := ducaz_bias ducaz_ota_main ducaz_ota_null ducaz_output_stage ducaz_switch ducaz_phase_driver ducaz_gain_network
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all views netlists layout png transfer test records crossings redraw-check clean
+.PHONY: all views netlists layout png transfer test records crossings redraw-check datasheet clean
 all: views transfer
 
 views: netlists sequencer layout
@@ -86,6 +86,13 @@ records: views
 	signoff sim signoff/ducaz.toml mismatch_cosim mismatch_gates --corner tt --schematic --samples 2 --out build/records/mismatch
 	signoff sim signoff/ducaz.toml offset --corner tt --samples 0 --at plant=0,50e-6 --out build/records/readback
 	signoff sim signoff/ducaz.toml model --corner tt --at extra_nout=20e-15 --out build/records/model_nout
+
+# Datasheet curves
+# The curves come from the last sign-off run in build/signoff/ducaz (make test)
+# and from two short held-phase runs made here. The script needs matplotlib.
+datasheet: views
+	signoff sim signoff/ducaz.toml psrr_ac noise_spectrum --corner tt -j 2 --out build/datasheet
+	$(PYTHON) doc/plots.py --signoff build/signoff/ducaz --records build/datasheet --out doc
 
 # Range crossings outside CI
 # Each corner runs alone, because sequencer_gates has no VDD and signoff refuses a

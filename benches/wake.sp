@@ -8,7 +8,7 @@ vsensp sensp_src 0 0.05
 vsensn sensn_src 0 0
 
 .option method=gear reltol=1e-4
-.tran 20n 102u 0 50n
+.tran 20n 80u 0 50n
 .save v(out) v(ready) v(xdut.xcore.nout) v(xdut.vaz)
 .control
 run

@@ -138,7 +138,22 @@ The fresh-clone CI run that made the README's figures took 2882 s in all, with t
 | stability, noise, startup | 9 | 3 to 30 | 104 |
 | core_offset (core configuration) | 30 | 71 to 100 | 2558 |
 
-The sum, about 19,900 s of wall time a run, is above the 14,400 CPU-s budget even allowing for the shared cores. The offset samples are half of it. Shortening them needs either a faster settle before the first window or fewer periods per window, and neither is done yet.
+The sum, about 19,900 s of wall time a run, is above the 14,400 CPU-s budget even allowing for the shared cores. The offset samples are half of it.
+
+An offset sample at tt spends about 920 time points on each clock period, some 410 of them within 16 ns of each clock edge (median step 30 ps, smallest 1.4 ps), where the phase driver's level shifters regenerate and the switches kick the core. The solver and the step limit are not what costs. These attempts were each run on the tt offset deck with the extracted core and no mismatch (`offset`, tt, rerun by hand from its run folder), against 245 s for the 124 us deck.
+
+| Attempt | CPU (s) | Change | Residual |
+|---|---|---|---|
+| KLU in place of Sparse 1.3 | 244.6, 124 us | none | not read, the run was compared on time only |
+| Step limit of 50 ns in place of 20 ns | 237.8, 124 us | 3% faster, 11% fewer points | -3.142 and -2.706 uV against -3.139 and -2.704 uV |
+| The d_cosim output bridges' edges at 300 ps in place of 50 ps | 117.8 against 118.8, 64 us | 1% faster | not read |
+| trtol 3 through `xtrtol` with a 10 ns step limit, the setting that passed the stall cases | 137.4 against 118.8, 64 us | 16% slower | not read |
+
+None of them is worth its risk, so the decks keep their settings. The one cut made is the wake bench's stop time, from 102 us to 80 us. Its final value is taken over the last two clock periods, now 72 to 80 us, more than 25 us after READY rises at the worst recorded slow sample. The offset bench keeps the 120 us of the plan, and the macro's sign-off stays above 30 minutes on 8 cores.
+
+The model bench costs about 850 s of CPU at tt (four minutes of wall time, its five ngspice runs side by side), and its fault reruns it once.
+
+The core's own bench (`core_offset`) and the injection bench share the core's loop with bench phases (`benches/core_loop.spice`), and each deck sets when reset ends and when the phases start. The core bench gives the same figures as before the split (2.3532 and 2.5665 uV at tt, no mismatch) and so does the model bench.
 
 ## Recorded cases
 
@@ -184,6 +199,36 @@ No block stopped working. The figures that moved furthest from the span of tt, s
 | Held-phase transfer error, phase 1, not auto-zeroed (mV) | transfer_static | 1.76, 1.22, 2.64 | 3.28 (ff_passives_wcs) |
 
 The held-phase transfer error is about 21 times the main amplifier's raw offset, which the clocked loop cancels, so it is not a transfer figure. Note that `output_stage` feeds the stage from its own 1 uA reference, and its swing test runs at a fixed 3.0 V, so those parts do not move with the crossing. `sequencer_gates` has no VDD, so ss_cold_high repeats slow and ff_hot_low repeats fast there.
+
+## Offset model
+
+`ducaz/model.py` gives the macro's residual offset as the sum of three terms, each the average of V(INP) - V(INN) that it causes, referred to the pins through the noise gain of 21/20.
+
+| Term | Equation | Source of its parameters |
+|---|---|---|
+| Finite null gain | (V(Cm1) - V(Cm2) - V(Cn1) + V(Cn2)) / A_n,p, the dual-input offset equation of the reference paper (its equation 3) in level form, since the null drives the Cm pair to alpha_m v_os,m and the Cn pair to alpha_n v_os,n | hold pair levels at the end of each phase, A_n,p from the null copy |
+| Injection | v_c,n / alpha_n - v_c,m / (2 alpha_m), the reference paper's equation 5, with the Cm pedestal held through phase 1 only and on the main's negative auxiliary input | pair steps as the matched switches open |
+| Charge sharing | Q1 / (gm_n T/2) - Q2 / (2 gm_n T/2), where Q1 and Q2 are the charges that land on Cn1 and Cm1 as S3 and S5 close, each moved by Cp times any change of the level difference | pair steps within 5 ns of closing, Cp from the copy's devices and the extracted wiring |
+
+The term that the corners work found is folded into the charge-sharing term. The null output swings 42 to 49 mV while it floats in the non-overlap gap, so the level it carries across is set by that swing and not by the raw offsets, and the charge that lands within 5 ns is the measured one, not Cp times the level.
+
+The bench `model` (`benches/model/run.py`) runs five decks side by side at the corner, on signoff's header and netlist with the extracted core. The core bench (`injection`) runs the core in its loop with bench phases, measures the pedestals, the closing steps, the pair levels, the null gain and the raw offsets of two amplifier copies, and shifts XMINPA of each copy by 5 mV for the change of its raw offset. The noise deck gives each amplifier's input noise and the gain network's at 1 kHz. The three macro transients are the `offset` deck, nominal and with 5 mV on two fingers of the drawn main pair on the INN side and of the drawn null pair on the NP side, which is one schematic device (XMINPA). Each row compares the model with the macro's residual in its first window (SENSN at 0 V, where the blocks are characterised).
+
+| Case | Model (uV) | Macro (uV) | Agreement (fraction of band) |
+|---|---|---|---|
+| Nominal | -3.18 | -3.14 | 0.015 |
+| 5 mV on the main pair (raw offset +1.24 mV) | -5.10 | -4.39 | 0.24 |
+| 5 mV on the null pair (raw offset +1.23 mV) | +0.59 | -0.68 | 0.42 |
+
+These figures come from `signoff sim signoff/ducaz.toml model --corner tt`, extracted core. The model gets the direction of both shifts right and their size about 50% too large. A_n,p is 23,500, alpha_m 5.03 and alpha_n 9.96, and Cp is 11.0 fF (5.2 fF of devices and 5.8 fF of wiring). The extracted null output couples 187 aF to PHI1B, 163 aF to PHI1, 131 aF to PHI2B, 88 aF to PHI2, 70 aF to PHI1R and 52 aF to PHI1RB.
+
+Note that the core bench's own residual, +2.34 uV, differs from the macro's -3.14 uV, while the model evaluated on that bench's figures lands on the macro's. The bench's phases have ideal edges and the macro's come from the phase driver, so part of the agreement may be chance, and the next case shows it.
+
+**20 fF on the null output.** With 20 fF added on the null output in every deck (`make records`, `model` with `extra_nout` at 20 fF, tt), the macro's residual moves from -3.14 to -3.92 uV, a shift of -0.78 uV, and the core bench's own residual moves by -0.71 uV. The model moves from -3.18 to -2.35 uV, +0.83 uV, so it misses this shift in sign. The added capacitance halves the null output's swing in the gap (18 mV in place of 42 mV), the pedestals (-26 in place of -50 uV) and the charge that lands on Cn1, and the model's terms each move by more than the whole shift. The case stays in `signoff/pending`.
+
+The model's input noise at 1 kHz is 109.1 nV/rtHz in phase 1 and 104.0 nV/rtHz in phase 2 (the main amplifier 102.4, the null 98.0 and the network 18.7 nV/rtHz), against 109.1 and 104.7 nV/rtHz from `.noise` of the held phases at tt (`noise_spectrum`). Both are held-phase estimates, in which the flicker noise that the auto-zero removes is still counted.
+
+The planted fault `cn2_tenth` draws Cn2 at a tenth of its area in the layout and the core netlist. The macro's residual becomes +127.8 uV, and the model's injection term moves from +0.94 to +130.1 uV and its charge-sharing term from -4.1 to -126.5 uV, because it converts the pair's closing step to a charge with one hold capacitance for all four. The model then reads +3.6 uV and every agreement row fails (4.86, 4.93 and 4.71 of the band), run by hand in a patched copy of the project.
 
 ## Sequencer flow
 
