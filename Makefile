@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 CELLS := ducaz_bias ducaz_ota_main ducaz_ota_null ducaz_output_stage ducaz_switch ducaz_phase_driver ducaz_gain_network
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all views netlists layout png transfer test records crossings redraw-check clean
+.PHONY: all views netlists layout png schematics transfer test records crossings redraw-check clean
 all: views transfer
 
 views: netlists sequencer layout
@@ -61,6 +61,29 @@ png: doc/ducaz_core_layout.png
 
 doc/ducaz_core_layout.png: build/layout/ducaz_core.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@
+
+# Draw the leaf schematics for the datasheet
+# xschem writes a PNG only through an X display, so it runs under xvfb-run and
+# is stopped by timeout if a Tcl error leaves it waiting. The picture is cut to
+# the drawing at one scale for every cell, and its colours are reduced afterwards
+# to keep the file small. The metadata is stripped so that a rebuild gives the
+# same file.
+SCHEMATIC_SCALE := 1.2
+SCHEMATIC_DIR := build/schematics
+
+schematics: $(CELLS:%=doc/schematic_%.png)
+
+doc/schematic_%.png: xschem/%.sch
+	@mkdir -p $(SCHEMATIC_DIR) $(HOME)/.xschem
+	@rm -f $(SCHEMATIC_DIR)/$*.png
+	timeout 120 xvfb-run -a xschem -r --rcfile $(XSCHEMRC) --tcl 'set dark_colorscheme 0' \
+	  --command 'xschem select_all; lassign [xschem get bbox_selected] x1 y1 x2 y2; xschem unselect_all; \
+	    set x1 [expr {$$x1 - 20}]; set y1 [expr {$$y1 - 20}]; set x2 [expr {$$x2 + 20}]; set y2 [expr {$$y2 + 20}]; \
+	    set width [expr {int(($$x2 - $$x1) * $(SCHEMATIC_SCALE))}]; set height [expr {int(($$y2 - $$y1) * $(SCHEMATIC_SCALE))}]; \
+	    xschem print png $(SCHEMATIC_DIR)/$*.png $$width $$height $$x1 $$y1 $$x2 $$y2; xschem exit closewindow force' \
+	  $< < /dev/null > $(SCHEMATIC_DIR)/$*.log 2>&1
+	@test -s $(SCHEMATIC_DIR)/$*.png || { echo "no picture written for $*; see $(SCHEMATIC_DIR)/$*.log"; exit 1; }
+	convert $(SCHEMATIC_DIR)/$*.png -strip -colors 32 PNG8:$@
 
 # Typical transfer of the whole macro
 transfer: views
