@@ -8,7 +8,8 @@ failing case, its severity, the fix and the test or run that covers it. A
 second reading of the plan added the sequencer case (9). Findings 10 to 17
 come from a review of the first cut (its netlists, benches and one wake-up
 run with the inner nodes saved), and 18 to 22 from a review of the plan for
-the corners and the drawn core.
+the corners and the drawn core. Findings 23 to 25 came up while the model
+was built and the sign-off was timed.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +33,8 @@ the corners and the drawn core.
        output. The model carries the charge-sharing term, with Cp taken from
        a block bench.
      - ``offset`` bench; ``ota_null`` bench prints the node capacitance
-       ``cp_ff`` against its 10 fF target. The model rows are not built yet.
+       ``cp_ff`` against its 10 fF target; the three model rows in the
+       ``model`` bench. The 20 fF case is finding 23.
    * - 2
      - Both auto-zero loops settled about 39% per cycle, so a 3 mV sample at
        the slow corner needed 13 cycles and wake-up reached about 70 us, and
@@ -224,3 +226,65 @@ the corners and the drawn core.
        and R3, and the network's share is printed beside the amplifier's.
      - ``offset`` bench with ``plant`` at 0 and 50 uV, recorded in the
        design notes.
+   * - 23
+     - With 20 fF added on the null output the macro's residual moves by
+       -0.78 uV at tt and the model's by +0.83 uV. The added capacitance
+       halves the null output's swing in the gap, the pedestals and the
+       charge that lands on Cn1 as S3 closes, and the model's injection
+       and charge-sharing terms each move by more than the whole shift.
+     - The model cannot yet predict a sub-microvolt change of the layout
+       within 20%, although the three model rows are met.
+     - None yet. The charge measured within 5 ns of a closing edge is not
+       the charge that the null amplifier must return, and a better
+       measure of it is the open step.
+     - ``make records`` (``model`` with ``extra_nout`` at 20 fF), listed
+       in ``signoff/pending``.
+   * - 24
+     - The core bench that feeds the model reads its own residual at
+       +2.34 uV at tt, while the macro reads -3.14 uV and the model
+       evaluated on that bench's figures reads -3.18 uV.
+     - The nominal model row may be met partly by chance.
+     - None. The core bench drives the switches with ideal bench phases,
+       and the macro with the phase driver, so the bench does not carry
+       the driver's own edges.
+     - ``model`` bench prints ``bench_residual_uv`` beside the macro's
+       figure.
+   * - 25
+     - An offset sample costs about 920 time points a clock period, some
+       410 of them within 16 ns of each clock edge, so a whole CI run
+       takes about 50 minutes on 8 cores.
+     - Breaks the 30-minute aim, not the 120-minute limit.
+     - None found. KLU, a 50 ns step limit, slower bridge edges and trtol
+       3 were tried and recorded, and none gives more than 3%. The wake
+       bench stops at 80 us in place of 102 us.
+     - Simulation time in the design notes.
+
+Planted faults
+--------------
+
+Each fault is a patch that the sign-off applies to a copy of the project,
+and each must fail the row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - ``miller_quarter``
+     - The Miller capacitor of the output stage drawn at a quarter of its
+       area.
+     - ``loop_phase_margin_phase1``, ``stability`` bench at every corner.
+   * - ``ready_kept_on_bias_loss``
+     - READY cleared by PD alone, so it stays high when BIAS_OK falls.
+     - ``sequencer_bench``, 129 failures of the Icarus bench.
+   * - ``cn2_tenth``
+     - The hold capacitor Cn2 drawn at a tenth of its area in the layout
+       and the core netlist, so LVS passes.
+     - ``model_agreement_nominal``, ``model`` bench at tt: the macro reads
+       +127.8 uV and the model +3.6 uV.
+   * - ``s6_clock_crossed``
+     - The two clock lines of the reference switch S6 crossed in the
+       layout.
+     - LVS of the core, ``signoff/ducaz_core.toml``.

@@ -109,8 +109,10 @@ The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Magic, KLayout, Ope
 | `make test` | runs the unit tests and the whole sign-off of both configurations, `signoff run signoff/ducaz.toml` and `signoff run signoff/ducaz_core.toml`, as CI does |
 | `make layout` | draws the auto-zero core with Magic from `layout/ducaz_core.tcl` into `build/layout/ducaz_core.gds` (also part of `make`) |
 | `make png` | renders the layout picture `doc/ducaz_core_layout.png` from the GDS |
-| `make records` | runs the recorded cases that no row holds (forced hold capacitors, late VDD, VDD dropout, VDDD absent, the mismatch draws of both sequencer netlists, the 50 uV readback) |
+| `make records` | runs the recorded cases that no row holds (forced hold capacitors, late VDD, VDD dropout, VDDD absent, the mismatch draws of both sequencer netlists, the 50 uV readback, the model with 20 fF added on the null output) |
 | `make crossings` | runs every block bench at tt, slow, fast and the five crossings of the supply, temperature and passive ranges, with each corner's figures in `build/records/crossings/CORNER/spec/table.md` |
+| `make datasheet` | runs the held-phase supply rejection and noise sweeps at tt and redraws the datasheet curves in `doc/` from them and from the last sign-off run in `build/signoff/ducaz` (needs matplotlib) |
+| `make redraw-check` | compares the netlist of every redrawn leaf with the one that its schematic wrote before the redraw, device for device |
 | `make flow` | places and routes the sequencer with the kit's stock OpenROAD flow in `build/flow` and prints its routing violations and its worst setup and hold slack |
 | `signoff sim signoff/ducaz.toml BENCH --corner tt` | runs one bench at one corner while you work |
 
@@ -124,7 +126,7 @@ The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Magic, KLayout, Ope
 | `rtl/` | the sequencer in SystemVerilog and its synthesis rules |
 | `flow/` | the sequencer's OpenROAD flow: its ORFS configuration, constraints and report script |
 | `tb/` | Icarus benches of the sequencer and its d_cosim top |
-| `benches/` | ngspice benches of the macro, `benches/blocks/` of single blocks, `benches/records/` of the recorded cases and the crossings configuration |
-| `ducaz/` | waveform measurements (offset, settling, tone), product code with tests in `tests/` |
+| `benches/` | ngspice benches of the macro, `benches/blocks/` of single blocks, `benches/model/` of the model bench, `benches/records/` of the recorded cases, the datasheet sweeps and the crossings configuration |
+| `ducaz/` | waveform measurements (offset, settling, tone) and the residual offset and noise model, product code with tests in `tests/` |
 | `signoff/` | the two sign-off configurations (the macro, kind models, and the drawn core, kind analog), the locked limits and the open items |
-| `doc/` | design notes and the design review |
+| `doc/` | the datasheet with its curves and the script that draws them, design notes and the design review |
