@@ -132,34 +132,34 @@ def offset_plot(signoff, out):
     save(figure, out / "datasheet_offset.png")
 
 
-def psrr_plot(records, signoff, out):
+def held_phase_plot(records, bench, files, scale, label, title):
+    """Both held phases of one sweep, with the axes labelled."""
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
-    folder = run_folder(records, "psrr_ac", "tt")
+    folder = run_folder(records, bench, "tt")
+    draw = axis.loglog if scale == "log" else axis.semilogx
     for phase in (1, 2):
-        data = columns(folder / f"psrr_ac_phase{phase}.txt", 2)
-        axis.semilogx(data[:, 0], data[:, 1], label=f"phase {phase} held")
-    clocked = [row for row in spec_values(signoff) if row["row"] == "psrr_13k"]
-    for row in clocked:
-        axis.plot(13e3, float(row["value"]), "k^", markersize=5)
-    axis.axhline(40, color="grey", linewidth=0.6)
+        data = columns(folder / files.format(phase=phase), 2)
+        draw(data[:, 0], data[:, 1], label=f"phase {phase} held")
     axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("rejection (dB)")
-    axis.set_title("Supply rejection, held-phase small-signal model at tt; triangles: clocked 13 kHz runs")
-    axis.title.set_fontsize(9)
+    axis.set_ylabel(label)
+    axis.set_title(title, fontsize=9)
+    return figure, axis
+
+
+def psrr_plot(records, signoff, out):
+    figure, axis = held_phase_plot(records, "psrr_ac", "psrr_ac_phase{phase}.txt", "linear", "rejection (dB)",
+                                   "Supply rejection, held-phase small-signal model at tt; triangles: clocked 13 kHz runs")
+    for row in spec_values(signoff):
+        if row["row"] == "psrr_13k":
+            axis.plot(13e3, float(row["value"]), "k^", markersize=5)
+    axis.axhline(40, color="grey", linewidth=0.6)
     axis.legend(fontsize=7)
     save(figure, out / "datasheet_psrr.png")
 
 
 def noise_plot(records, out):
-    figure, axis = plt.subplots(figsize=(6.4, 3.2))
-    folder = run_folder(records, "noise_spectrum", "tt")
-    for phase in (1, 2):
-        data = columns(folder / f"noise_phase{phase}.txt", 2)
-        axis.loglog(data[:, 0], data[:, 1], label=f"phase {phase} held")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input noise (nV/rtHz)")
-    axis.set_title("Input noise referred to SENSP - SENSN, .noise of each held phase at tt")
-    axis.title.set_fontsize(9)
+    figure, axis = held_phase_plot(records, "noise_spectrum", "noise_phase{phase}.txt", "log", "input noise (nV/rtHz)",
+                                   "Input noise referred to SENSP - SENSN, .noise of each held phase at tt")
     axis.legend(fontsize=7)
     save(figure, out / "datasheet_noise.png")
 

@@ -47,18 +47,22 @@ def core_lines(netlist):
     raise BenchError(f"{netlist}: no ducaz_core subcircuit")
 
 
-def pair_fingers(lines, gate, tail, count=2):
-    """The first count extracted fingers with this gate and the amplifier's tail on a channel end."""
+def pair_fingers(lines, gate, amplifier, count=2):
+    """The first count extracted PMOS fingers with this gate and both channel ends inside the amplifier.
+
+    The amplifier's inner nets carry its instance name as a prefix, while their own names
+    follow the schematic, so only the prefix is relied on.
+    """
     fingers = []
     for line in lines:
         words = line.split()
         if len(words) < 6 or not words[0].upper().startswith("X") or words[5] != "sg13_hv_pmos":
             continue
         drain, node, source = words[1], words[2], words[3]
-        if node == gate and tail in (drain, source):
+        if node == gate and drain.startswith(amplifier + "_") and source.startswith(amplifier + "_"):
             fingers.append(words[0].lower())
     if len(fingers) < count:
-        raise BenchError(f"only {len(fingers)} fingers with gate {gate} on {tail} in the extracted core")
+        raise BenchError(f"only {len(fingers)} fingers with gate {gate} inside {amplifier} in the extracted core")
     return fingers[:count]
 
 
@@ -235,8 +239,8 @@ def main():
     # Read the null output and the shifted fingers from the extracted core
     lines = core_lines(netlist)
     wiring, coupling = node_capacitance(lines, "nout")
-    main_fingers = pair_fingers(lines, "INN", "xmain_tail")
-    null_fingers = pair_fingers(lines, "np", "xnull_tail")
+    main_fingers = pair_fingers(lines, "INN", "xmain")
+    null_fingers = pair_fingers(lines, "np", "xnull")
     progress(f"null output wiring {wiring * 1e15:.2f} fF; shifting {' '.join(main_fingers)} (main) and {' '.join(null_fingers)} (null)")
 
     extra = [f"cextra xcore.nout 0 {extra_nout}"] if extra_nout else []

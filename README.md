@@ -91,6 +91,12 @@ The core's own configuration, `signoff run signoff/ducaz_core.toml`, passes DRC,
 
 That run ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, and took 2882 s in all. The planted faults (the Miller capacitor at a quarter of its area, the reference switch S6 with its two clock lines crossed) were both caught. Block figures, design failures and recorded cases are in `doc/design_notes.md`, and the review findings in `doc/design_review.rst`.
 
+## Offset model
+
+`ducaz/model.py` predicts the residual offset from block figures as the sum of three terms, each referred to the pins through the noise gain of 21/20: the finite gain of the null amplifier (the dual-input offset equation, equation 3 of the reference paper, in terms of the hold pair levels), the pedestals of the matched switch pairs on Cm and Cn (its equation 5), and the charge that the null output carries between the hold capacitors as S3 and S5 close. It also estimates the input noise of each held phase from the noise of the two amplifiers and of the gain network. The `model` bench measures every parameter at the corner on the extracted core, runs the macro's offset transient nominal and with a 5 mV threshold shift on one main and one null primary-pair device, and prints the three agreement figures of the specification. The design notes give the terms, the figures and the recorded 20 fF case, which the model does not predict.
+
+The datasheet, `doc/datasheet.md`, describes the macro for its user.
+
 ## Layout
 
 The core is drawn by `layout/ducaz_core.tcl`, which places the kit's devices and wires them by hand. It measures 152.6 um by 269.0 um (41,049 um2). The hold capacitors form a 2 by 2 array at the bottom, with Cm1 beside Cm2 and Cn1 beside Cn2, and no phase line runs over them. Above them a Metal3 channel carries the phase lines between VSS shields, then the switch row, with S3, S4, S5 and S6 in one cluster under the null output, and the two amplifiers on top, each primary pair a common-centroid cross-quad with end dummies inside its own guard rings. The null output runs on Metal4, which no phase line uses. All ports are labelled on Metal3 at the cell edge: INP, INN and VAZ on the right beside the switch row, the others on the left.
@@ -101,7 +107,7 @@ The extracted null output node holds 9.36 fF at tt (9.46 fF slow, 9.28 fF fast) 
 
 ## Building and testing
 
-The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Magic, KLayout, OpenROAD with its flow scripts (ORFS) in `$FLOW_HOME`, Python 3 with NumPy and pytest, the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command of this flow. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
+The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Magic, KLayout, OpenROAD with its flow scripts (ORFS) in `$FLOW_HOME`, Python 3 with NumPy and pytest (and matplotlib for `make datasheet`, ImageMagick and xvfb for `make schematics`), the IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2`, and `signoff`, the sign-off command of this flow. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means that every failure is on the list of open items in `signoff/pending`.
 
 | Command | What it does |
 |---|---|

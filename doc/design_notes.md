@@ -89,6 +89,10 @@ The sequencer gate bench also needs the 100 pF VDDD decoupling of the macro fixt
 
 **Forced wake-up record out of range.** The first cut's forced-capacitor wake-up deck drove SENSP at 0.1 V against SENSN at 0.3 V, 200 mV below the input range, so OUT sat at 4 mV against ground and the record measured nothing. It now drives 100 mV at the top common mode, the full-scale output of 2.5 V.
 
+## Schematics
+
+Every leaf is drawn with its devices in their topology and joined by wires, with labels only at ports, on the bias lines and on the nets that run between the phase driver's rows. The redraw kept every device's name, parameters and order, so the mismatch draws did not move. `make redraw-check` compared each redrawn leaf's netlist with the one written before the redraw (commit dc35080), with nets renamed one for one, and all seven printed "same devices, sizes and nets". The Miller capacitor fault was rewritten against the redrawn output stage, with the same change. `make schematics` renders the pictures in `doc/` under xvfb-run and needs ImageMagick. Note that the kit's rppd and cap_cmim symbols print their value expressions unevaluated, so each resistor carries a long text line.
+
 ## Block figures
 
 These come from the block benches through `signoff sim signoff/ducaz.toml BENCH --corner CORNER`, on the schematic.
