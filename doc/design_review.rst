@@ -252,7 +252,7 @@ was built and the sign-off was timed.
    * - 25
      - An offset sample costs about 920 time points a clock period, some
        410 of them within 16 ns of each clock edge, so a whole CI run
-       takes about 50 minutes on 8 cores.
+       takes about 40 minutes on 8 cores.
      - Breaks the 30-minute aim, not the 120-minute limit.
      - None found. KLU, a 50 ns step limit, slower bridge edges and trtol
        3 were tried and recorded, and none gives more than 3%. The wake
@@ -263,7 +263,8 @@ Planted faults
 --------------
 
 Each fault is a patch that the sign-off applies to a copy of the project,
-and each must fail the row named.
+and each must fail the row named. All four were caught in the fresh-clone CI
+run of commit b3a0db7 (the faults check of each configuration).
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +284,7 @@ and each must fail the row named.
      - The hold capacitor Cn2 drawn at a tenth of its area in the layout
        and the core netlist, so LVS passes.
      - ``model_agreement_nominal``, ``model`` bench at tt: the macro reads
-       +127.8 uV and the model +3.6 uV.
+       +127.8 uV and the model +3.4 uV.
    * - ``s6_clock_crossed``
      - The two clock lines of the reference switch S6 crossed in the
        layout.

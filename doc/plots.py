@@ -127,8 +127,8 @@ def offset_plot(signoff, out):
     axis.axhline(25, color="grey", linewidth=0.6, linestyle=":")
     axis.set_xticks(range(len(CORNERS)), CORNERS)
     axis.set_ylim(0, 110)
-    axis.set_ylabel("residual offset (uV)")
-    axis.set_title("Residual input offset, ten fixed-seed samples a corner, extracted core")
+    axis.set_ylabel("residual offset, magnitude (uV)")
+    axis.set_title("Residual input offset, ten fixed-seed samples a corner, extracted core", fontsize=9)
     save(figure, out / "datasheet_offset.png")
 
 

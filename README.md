@@ -53,49 +53,48 @@ OUT and READY are valid only while CLK runs. A stopped clock freezes one phase, 
 
 ## Results
 
-The figures below come from one whole sign-off run, `signoff run signoff/ducaz.toml`, made by `.ci/run` in a fresh clone with an empty HOME. Every macro bench simulates the auto-zero core from its drawn layout, extracted C only, and the other blocks (bias, phase driver, output stage, gain network, the sequencer's kit cells) from their schematics, which signoff reports as "on the schematic". Each row holds over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and the offset rows over ten fixed-seed mismatch samples at each corner. The offset, supply step, tone and transfer benches run the sequencer's gate netlist in Icarus through d_cosim, and the wake-up and supply current benches run it as transistors of the kit's cells.
+The figures below come from one whole sign-off run, `signoff run signoff/ducaz.toml`, made by `.ci/run` in a fresh clone of commit b3a0db7 with an empty HOME. Every macro bench simulates the auto-zero core from its drawn layout, extracted C only, and the other blocks (bias, phase driver, output stage, gain network, the sequencer's kit cells) from their schematics, which signoff reports as "on the schematic". The start-up row simulates the bias schematic alone, and the model rows compare the Python model with the macro on the extracted core. Each row holds over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and the offset rows over ten fixed-seed mismatch samples at each corner. The offset, supply step, tone and transfer benches run the sequencer's gate netlist in Icarus through d_cosim, and the wake-up and supply current benches run it as transistors of the kit's cells. The sequencer rows come from its Icarus benches and from its layout in the kit's stock OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual input offset of the macro, the error of OUT referred to SENSP - SENSN, untrimmed, worst of a fixed-seed mismatch run, extracted core | at most 100 | 31.603 | uV | slow sample 10 | 1.0692 | 31.603 | met on the schematic |
-| Residual input offset, stretch goal, same conditions | at most 25 | 31.603 | uV | slow sample 10 | 1.0692 | 31.603 | missed on the schematic (stretch) |
+| Residual input offset of the macro, the error of OUT referred to SENSP - SENSN, untrimmed, worst of a fixed-seed mismatch run, extracted core | at most 100 | 31.603 | uV | slow sample 10 | 1.0693 | 31.603 | met on the schematic |
+| Residual input offset, stretch goal, same conditions | at most 25 | 31.603 | uV | slow sample 10 | 1.0693 | 31.603 | missed on the schematic (stretch) |
 | Power-down release until the output stays within 2 mV of its final value | at most 60 | 31.855 | us | slow | 23.579 | 31.855 | met on the schematic |
 | Time of the READY rise less the settling time | at least 0 | 10.148 | us | slow | 10.148 | 18.422 | met on the schematic |
 | Rejection of a 13 kHz, 50 mVpp tone on VDD, referred to the input, extracted core | at least 40 | 78.467 | dB | slow | 78.467 | 80.69 | met on the schematic |
-| Change of the settled offset after a 100 mV supply step | at most 20 | 0.1423 | uV | fast | 0.0351 | 0.1423 | met on the schematic |
+| Change of the settled offset after a 100 mV supply step | at most 20 | 0.1424 | uV | fast | 0.0351 | 0.1424 | met on the schematic |
 | Active current from VDD and VDDD | at most 200 | 77.578 | uA | tt | 77.578 | 77.578 | met on the schematic |
-| Power-down current from VDD and VDDD | at most 1000 | 556.73 | nA | fast | 62.201 | 556.73 | met on the schematic |
+| Power-down current from VDD and VDDD | at most 1000 | 556.69 | nA | fast | 62.177 | 556.69 | met on the schematic |
 | Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 | 0.6756 | mV | tt | 0.6756 | 0.6756 | met on the schematic |
 | Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 | 1.0548 | mV | fast | 0.19761 | 1.0548 | met on the schematic |
 | Phase margin of the gain-20 loop with the switches held in phase 1 | at least 45 | 75.333 | deg | fast | 75.333 | 77.829 | met on the schematic |
 | Phase margin of the gain-20 loop with the switches held in phase 2 | at least 45 | 56.196 | deg | fast | 56.196 | 58.736 | met on the schematic |
 | Bias start-up from every node at zero to 90% of its final current | at most 10 | 1.1477 | us | slow | 0.91291 | 1.1477 | met on the schematic |
-| Model against transistors, nominal residual, as a fraction of the larger of 20% and 3 uV | at most 1 |  | fraction of band |  |  |  | not measured |
-| Model against transistors, 5 mV threshold shift on one main-pair device | at most 1 |  | fraction of band |  |  |  | not measured |
-| Model against transistors, 5 mV threshold shift on one null-pair device | at most 1 |  | fraction of band |  |  |  | not measured |
+| Model against transistors, nominal residual, as a fraction of the larger of 20% and 3 uV | at most 1 | 0.0178 | fraction of band | tt | 0.0178 | 0.0178 | met on the schematic |
+| Model against transistors, 5 mV threshold shift on one main-pair device | at most 1 | 0.2418 | fraction of band | tt | 0.2418 | 0.2418 | met on the schematic |
+| Model against transistors, 5 mV threshold shift on one null-pair device | at most 1 | 0.4187 | fraction of band | tt | 0.4187 | 0.4187 | met on the schematic |
 | Input noise at 1 kHz, a .noise estimate of the frozen phase | at most 60 | 122.68 | nV/rtHz | fast | 95.757 | 122.68 | missed on the schematic (stretch) |
 | Self-checking sequencer bench around the reference model, power-down in mid-count included | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Outputs that are unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
-| Violations after detailed routing in the kit's stock OpenROAD flow | at most 0 |  | violations |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Violations after detailed routing in the kit's stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 1198.6 | ns | tt | 1198.6 | 1198.6 | met |
+| Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.12079 | ns | tt | 0.12079 | 0.12079 | met |
 | Power-up with PD held low and the flops starting in the READY state: READY waits for the whole count | at most 0 | 0 | failures | tt | 0 | 0 | met |
 
-The model rows wait for the Python model, which is not built yet, and they stand in `signoff/pending`. The flow rows were built after that run, and `signoff sim signoff/ducaz.toml flow --corner tt` meets all three (0 violations, 1198.6 ns of setup slack and 0.121 ns of hold slack), as the section Sequencer flow of the design notes records. The input noise is a .noise estimate with the switches held in each phase, and the worse phase is printed. The stretch offset row is missed by 3 of the 30 samples, where the gain network's mismatch sets most of the figure (its share reaches -27.1 uV in the same run).
+The input noise is a .noise estimate with the switches held in each phase, and the worse phase is printed. The two stretch rows are missed. The offset misses 25 uV at one sample of each corner, where the gain network's mismatch sets most of the figure (its share is -27.1 uV of the 31.6 uV at slow sample 10), and the held-phase noise estimate counts the amplifiers' flicker noise in full.
 
 The core's own configuration, `signoff run signoff/ducaz_core.toml`, passes DRC, LVS and extraction of the drawn core and judges its offset row on the extracted core in its gain-20 loop, with the other blocks as schematics and the phases from the bench.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual input offset of the extracted auto-zero core in its gain-20 loop, the error of OUT referred to the input, untrimmed, worst of a fixed-seed mismatch run | at most 100 | 16.358 | uV | fast sample 9 | 1.0395 | 16.358 | met |
+| Residual input offset of the extracted auto-zero core in its gain-20 loop, the error of OUT referred to the input, untrimmed, worst of a fixed-seed mismatch run | at most 100 | 16.349 | uV | fast sample 9 | 1.0472 | 16.349 | met |
 
-That run ended in SIGNOFF PASS for the core and SIGNOFF OPEN for the macro, and took 2882 s in all. The planted faults (the Miller capacitor at a quarter of its area, the reference switch S6 with its two clock lines crossed) were both caught. Block figures, design failures and recorded cases are in `doc/design_notes.md`, and the review findings in `doc/design_review.rst`.
+That run ended in SIGNOFF PASS for both configurations and took 2384 s in all (the macro's specification check 1863 s, its faults 206 s, the core's configuration about 310 s). The four planted faults were caught: the Miller capacitor at a quarter of its area (phase margin row), READY cleared by PD alone (sequencer bench), the hold capacitor Cn2 at a tenth of its area (model rows), and the reference switch S6 with its two clock lines crossed (LVS of the core). The only open item is a recorded case outside CI, in which the model does not predict the offset shift from 20 fF added on the null output. Block figures, design failures and recorded cases are in `doc/design_notes.md`, the review findings in `doc/design_review.rst`, and the datasheet in `doc/datasheet.md`.
 
 ## Offset model
 
 `ducaz/model.py` predicts the residual offset from block figures as the sum of three terms, each referred to the pins through the noise gain of 21/20: the finite gain of the null amplifier (the dual-input offset equation, equation 3 of the reference paper, in terms of the hold pair levels), the pedestals of the matched switch pairs on Cm and Cn (its equation 5), and the charge that the null output carries between the hold capacitors as S3 and S5 close. It also estimates the input noise of each held phase from the noise of the two amplifiers and of the gain network. The `model` bench measures every parameter at the corner on the extracted core, runs the macro's offset transient nominal and with a 5 mV threshold shift on one main and one null primary-pair device, and prints the three agreement figures of the specification. The design notes give the terms, the figures and the recorded 20 fF case, which the model does not predict.
 
-The datasheet, `doc/datasheet.md`, describes the macro for its user.
 
 ## Layout
 

@@ -93,6 +93,8 @@ The sequencer gate bench also needs the 100 pF VDDD decoupling of the macro fixt
 
 Every leaf is drawn with its devices in their topology and joined by wires, with labels only at ports, on the bias lines and on the nets that run between the phase driver's rows. The redraw kept every device's name, parameters and order, so the mismatch draws did not move. `make redraw-check` compared each redrawn leaf's netlist with the one written before the redraw (commit dc35080), with nets renamed one for one, and all seven printed "same devices, sizes and nets". The Miller capacitor fault was rewritten against the redrawn output stage, with the same change. `make schematics` renders the pictures in `doc/` under xvfb-run and needs ImageMagick. Note that the kit's rppd and cap_cmim symbols print their value expressions unevaluated, so each resistor carries a long text line.
 
+**Inner net names after the redraw.** signoff names the extracted core's nets after the schematic, so the main amplifier's tail, which had a label, became `xmain_net6` once the redrawn OTA left it unlabelled. The model bench looked for the shifted fingers by the net `xmain_tail` and failed in the first fresh-clone CI run after the redraw. It now takes the fingers by their gate and by the amplifier's prefix on both channel ends, and finds the same four fingers as before.
+
 ## Block figures
 
 These come from the block benches through `signoff sim signoff/ducaz.toml BENCH --corner CORNER`, on the schematic.
@@ -129,7 +131,24 @@ One offset sample at tt costs these, in ngspice's user time for the 124 us deck 
 
 So the 3 s target is met only by the schematic at trtol 7, which stalls now and then. The extracted core and trtol 1 each cost about 1.5 times.
 
-The fresh-clone CI run that made the README's figures took 2882 s in all, with the macro's specification check at 2477 s and the core's at 355 s, and 311 minutes of CPU. During its first 25 minutes the recorded runs shared the eight cores with it, so a CI run alone should be shorter, but it stays above the 30 minutes aimed at. The wall time of each run in that sign-off, eight runs at a time, is below, with every run on one thread.
+The last fresh-clone CI run (commit b3a0db7, with the model bench, four faults and the wake bench cut to 80 us) took 2384 s in all: the macro's specification check 1863 s, its faults 206 s and the core's configuration about 310 s. Its runs, eight at a time and each on one thread, took these wall times.
+
+| Bench | Runs | Wall time of one run (s) | Sum (s) |
+|---|---|---|---|
+| offset | 30 | 193 to 385 | 7860 |
+| core_offset (core configuration) | 30 | 71 to 78 | 2235 |
+| psrr | 3 | 457 to 857 | 1783 |
+| wake | 3 | 293 to 864 | 1468 |
+| transfer | 3 | 251 to 445 | 953 |
+| supply_step | 3 | 207 to 386 | 809 |
+| supply | 3 | 123 to 399 | 656 |
+| model | 1 | 241, five ngspice runs side by side | about 850 of CPU |
+| flow | 1 | 80 | 80 |
+| stability, noise, startup | 9 | 2 to 24 | 92 |
+
+The sum is about 16,800 s of CPU, above the 14,400 CPU-s budget, and the run took 40 minutes against the 30 aimed at. The earlier run below, made while other work shared the cores, is kept for comparison.
+
+The fresh-clone CI run that made the previous README's figures took 2882 s in all, with the macro's specification check at 2477 s and the core's at 355 s, and 311 minutes of CPU. During its first 25 minutes the recorded runs shared the eight cores with it, so a CI run alone should be shorter, but it stays above the 30 minutes aimed at. The wall time of each run in that sign-off, eight runs at a time, is below, with every run on one thread.
 
 | Bench | Runs | Wall time of one run (s) | Sum (s) |
 |---|---|---|---|
@@ -153,7 +172,7 @@ An offset sample at tt spends about 920 time points on each clock period, some 4
 | The d_cosim output bridges' edges at 300 ps in place of 50 ps | 117.8 against 118.8, 64 us | 1% faster | not read |
 | trtol 3 through `xtrtol` with a 10 ns step limit, the setting that passed the stall cases | 137.4 against 118.8, 64 us | 16% slower | not read |
 
-None of them is worth its risk, so the decks keep their settings. The one cut made is the wake bench's stop time, from 102 us to 80 us. Its final value is taken over the last two clock periods, now 72 to 80 us, more than 25 us after READY rises at the worst recorded slow sample. The offset bench keeps the 120 us of the plan, and the macro's sign-off stays above 30 minutes on 8 cores.
+None of them is worth its risk, so the decks keep their settings. The one cut made is the wake bench's stop time, from 102 us to 80 us. Its final value is taken over the last two clock periods, now 72 to 80 us, more than 25 us after READY rises at the worst recorded slow sample. The offset bench keeps the 120 us of the plan, and a whole CI run stays above 30 minutes on 8 cores (40 minutes in the last one).
 
 The model bench costs about 850 s of CPU at tt (four minutes of wall time, its five ngspice runs side by side), and its fault reruns it once.
 
@@ -220,11 +239,11 @@ The bench `model` (`benches/model/run.py`) runs five decks side by side at the c
 
 | Case | Model (uV) | Macro (uV) | Agreement (fraction of band) |
 |---|---|---|---|
-| Nominal | -3.18 | -3.14 | 0.015 |
-| 5 mV on the main pair (raw offset +1.24 mV) | -5.10 | -4.39 | 0.24 |
-| 5 mV on the null pair (raw offset +1.23 mV) | +0.59 | -0.68 | 0.42 |
+| Nominal | -3.19 | -3.14 | 0.018 |
+| 5 mV on the main pair (raw offset +1.24 mV) | -5.11 | -4.39 | 0.242 |
+| 5 mV on the null pair (raw offset +1.23 mV) | +0.58 | -0.68 | 0.419 |
 
-These figures come from `signoff sim signoff/ducaz.toml model --corner tt`, extracted core. The model gets the direction of both shifts right and their size about 50% too large. A_n,p is 23,500, alpha_m 5.03 and alpha_n 9.96, and Cp is 11.0 fF (5.2 fF of devices and 5.8 fF of wiring). The extracted null output couples 187 aF to PHI1B, 163 aF to PHI1, 131 aF to PHI2B, 88 aF to PHI2, 70 aF to PHI1R and 52 aF to PHI1RB.
+These figures come from the `model` bench in the fresh-clone CI run of commit b3a0db7, extracted core. The run before the leaf redraw gave the same macro figures and a model 0.01 uV different. The model gets the direction of both shifts right and their size about 50% too large. A_n,p is 23,500, alpha_m 5.03 and alpha_n 9.96, and Cp is 11.0 fF (5.2 fF of devices and 5.8 fF of wiring). The extracted null output couples 187 aF to PHI1B, 163 aF to PHI1, 131 aF to PHI2B, 88 aF to PHI2, 70 aF to PHI1R and 52 aF to PHI1RB.
 
 Note that the core bench's own residual, +2.34 uV, differs from the macro's -3.14 uV, while the model evaluated on that bench's figures lands on the macro's. The bench's phases have ideal edges and the macro's come from the phase driver, so part of the agreement may be chance, and the next case shows it.
 
@@ -232,7 +251,7 @@ Note that the core bench's own residual, +2.34 uV, differs from the macro's -3.1
 
 The model's input noise at 1 kHz is 109.1 nV/rtHz in phase 1 and 104.0 nV/rtHz in phase 2 (the main amplifier 102.4, the null 98.0 and the network 18.7 nV/rtHz), against 109.1 and 104.7 nV/rtHz from `.noise` of the held phases at tt (`noise_spectrum`). Both are held-phase estimates, in which the flicker noise that the auto-zero removes is still counted.
 
-The planted fault `cn2_tenth` draws Cn2 at a tenth of its area in the layout and the core netlist. The macro's residual becomes +127.8 uV, and the model's injection term moves from +0.94 to +130.1 uV and its charge-sharing term from -4.1 to -126.5 uV, because it converts the pair's closing step to a charge with one hold capacitance for all four. The model then reads +3.6 uV and every agreement row fails (4.86, 4.93 and 4.71 of the band), run by hand in a patched copy of the project.
+The planted fault `cn2_tenth` draws Cn2 at a tenth of its area in the layout and the core netlist. The macro's residual becomes +127.8 uV, and the model's injection term moves from +0.94 to +130.1 uV and its charge-sharing term from -4.1 to -126.7 uV, because it converts the pair's closing step to a charge with one hold capacitance for all four. The model then reads +3.4 uV and every agreement row fails (4.87, 4.94 and 4.72 of the band), in the faults check of the fresh-clone CI run of commit b3a0db7.
 
 ## Sequencer flow
 
