@@ -245,7 +245,7 @@ The bench `model` (`benches/model/run.py`) runs five decks side by side at the c
 
 These figures come from the `model` bench in the fresh-clone CI run of commit b3a0db7, extracted core. The run before the leaf redraw gave the same macro figures and a model 0.01 uV different. The model gets the direction of both shifts right and their size about 50% too large. A_n,p is 23,500, alpha_m 5.03 and alpha_n 9.96, and Cp is 11.0 fF (5.2 fF of devices and 5.8 fF of wiring). The extracted null output couples 187 aF to PHI1B, 163 aF to PHI1, 131 aF to PHI2B, 88 aF to PHI2, 70 aF to PHI1R and 52 aF to PHI1RB.
 
-Note that the core bench's own residual, +2.34 uV, differs from the macro's -3.14 uV, while the model evaluated on that bench's figures lands on the macro's. The bench's phases have ideal edges and the macro's come from the phase driver, so part of the agreement may be chance, and the next case shows it.
+Note that the core bench's own residual, +2.34 uV, differs from the macro's -3.14 uV, while the model evaluated on that bench's figures lands on the macro's. The bench's phases have ideal edges and the macro's come from the phase driver, so part of the agreement may be chance, and the next case shows it. The bench itself does not bear out the model's phase weighting either. Its average V(INP) - V(INN) is -3.24 uV in phase 1 and -0.09 uV in phase 2, while the model's Cm pedestal term alone puts +8.4 uV in phase 1. Its Cn terms nearly cancel, because the step as S3 and S4 close (+49.5 uV) undoes the pedestal as they open (-50.5 uV).
 
 **20 fF on the null output.** With 20 fF added on the null output in every deck (`make records`, `model` with `extra_nout` at 20 fF, tt), the macro's residual moves from -3.14 to -3.92 uV, a shift of -0.78 uV, and the core bench's own residual moves by -0.71 uV. The model moves from -3.18 to -2.35 uV, +0.83 uV, so it misses this shift in sign. The added capacitance halves the null output's swing in the gap (18 mV in place of 42 mV), the pedestals (-26 in place of -50 uV) and the charge that lands on Cn1, and the model's terms each move by more than the whole shift. The case stays in `signoff/pending`.
 
