@@ -41,7 +41,10 @@ bov_off ov_off 0 v=min(v(off_phi1),v(off_phi2))
 bov_drop ov_drop 0 v=min(v(drop_phi1),v(drop_phi2))
 
 .option method=gear reltol=1e-4
-.tran 10n 40u
+
+* Start from the forced latch states with no operating point. At slow the operating
+* point with the latches forced did not converge, and its fallback lost the states.
+.tran 10n 40u uic
 
 * static current once settled
 .meas tran i_up avg i(vdd_up) from=30u to=40u

@@ -186,6 +186,8 @@ These runs hold cases that no row holds. `make records` runs them, and their res
 |---|---|---|
 | VDDD at 0 V, VDD ramped, latch states forced both ways | `phase_driver_novddd`, slow and fast, block bench | every shifter settles to the power-down state, PHI1 and PHI2 never both high, worst I(VDD) 0.83 nA at slow and 2.7 nA at fast |
 | The same, rerun after the node shunt was removed | `phase_driver_novddd`, slow and fast, block bench | fast: every shifter settles to the power-down state, PHI1 and PHI2 never both high, worst I(VDD) 2.74 nA; slow: failed, the operating point did not converge (gmin and source stepping failed), the forced latch states were lost and the measures of the enable's fall found nothing, so the case has no figure at slow in this run |
+| The same, with the redrawn phase driver | `phase_driver_novddd`, slow, block bench | failed again as above |
+| The same, started from the forced states with no operating point (uic) | `phase_driver_novddd`, slow and fast, block bench | every shifter settles to the power-down state (the forced enables fall within 0.64 us at slow and 1.46 us at fast), PHI1 and PHI2 never both high (at most 0.83 V and 1.06 V), worst I(VDD) 0.18 nA at slow and 2.74 nA at fast |
 | One seed, one draw, with either sequencer netlist | `mismatch_cosim` and `mismatch_gates`, tt, two samples, extracted core | delvto of `xmain.xminpa` is 891.67 uV for seed 1 and -684.30 uV for seed 2 in both variants |
 | 50 uV planted between the SENSP pin and R3 | `offset` with `plant` at 0 and 50 uV, tt, no mismatch, extracted core, reltol 1e-4 | the residual moves from -3.139 to -53.139 uV in the first window and from -2.704 to -52.703 uV in the second, 50.0 uV within 0.1%, so reltol 1e-4 is tight enough for the offset figures |
 | VDD 20 us dropout while awake, READY must stay low until OUT settles | `vdd_dropout`, fast, macro, before the BIAS_OK fix | failed: READY stayed at VDDD (1.32 V at 64 us) through the dropout; fixed in the phase driver, see above |
