@@ -10,7 +10,10 @@ vsensp sensp_src 0 0.05
 vsensn sensn_src 0 0
 
 .option method=gear reltol=1e-4
-.tran 20n 205u 0 50n
+
+* Limit the step to 10 ns. At 50 ns the slow run stalled 19 us into the VDD ramp,
+* as a level shifter of the phase driver regenerated after a long accepted step.
+.tran 20n 205u 0 10n
 .control
 run
 wrdata late_vdd.txt v(out) v(ready)

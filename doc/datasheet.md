@@ -95,12 +95,12 @@ You can use OUT once READY is high. Before that, OUT overshoots its final value 
 
 ## Supply sequencing
 
-VDD and VDDD are meant to come up in either order. The cases below were run outside the sign-off (`make records`), on the whole macro with the extracted core except the first, which runs the phase driver alone. No specification row holds them, and the late VDD case has no figure at the slow corner.
+VDD and VDDD are meant to come up in either order. The cases below were run outside the sign-off (`make records`), on the whole macro with the extracted core except the first, which runs the phase driver alone. No specification row holds them.
 
 | Case | Result |
 |---|---|
 | VDDD at 0 V, VDD ramped | every level shifter settles to its power-down state, the phases are never both high, and the VDD current stays at 0.18 nA (slow) and 2.7 nA (fast) |
-| VDD 100 us after VDDD | at fast, OUT settles 27.1 us after VDD arrives and READY rises 16.9 us later; the run at slow stopped in ngspice and has no figure |
+| VDD 100 us after VDDD | OUT settles 35.3 us (slow) and 27.1 us (fast) after VDD starts to rise, and READY rises 12.7 us and 16.9 us after that |
 | VDD lost for 20 us while awake | READY stays low during the dropout (at most 6.2 uV), OUT settles 31.2 us (slow) and 24.0 us (fast) after VDD returns, and READY rises 12.8 us and 20.0 us after that |
 | Hold capacitors at 0 V or at VDD before release | OUT settles in 30.7 to 32.7 us over ten slow samples and READY follows 9.3 to 11.3 us later, the same in both cases, because reset shorts the capacitors to VAZ |
 

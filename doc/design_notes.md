@@ -193,6 +193,7 @@ These runs hold cases that no row holds. `make records` runs them, and their res
 | VDD 20 us dropout while awake, READY must stay low until OUT settles | `vdd_dropout`, fast, macro, before the BIAS_OK fix | failed: READY stayed at VDDD (1.32 V at 64 us) through the dropout; fixed in the phase driver, see above |
 | VDD 20 us dropout, after the BIAS_OK fix | `vdd_dropout`, slow and fast, extracted core | READY at most 6.2 uV during the dropout; after VDD returns at 80 us, OUT settles in 31.2 us (slow) and 24.0 us (fast) and READY rises 12.8 us and 20.0 us after that |
 | VDD 100 us after VDDD, release at 1 us | `late_vdd`, slow and fast, extracted core | fast: OUT settles 27.1 us after VDD arrives and READY rises 16.9 us later; slow: failed, ngspice stopped with "timestep too small" at 124 us, 19 us into the VDD ramp, naming the phase driver's level shifter node `l_p1`, so the case has no figure at slow |
+| The same, rerun with a 10 ns step limit | `late_vdd`, slow and fast, extracted core | slow: OUT settles 35.3 us after VDD starts to rise and READY rises 12.7 us later; fast: 27.1 us and 16.9 us, as before |
 | Hold capacitors forced to 0 V and to VDD at power-up, full-scale output (100 mV at 0.3 V common mode) | `wake_forced`, slow, ten mismatch samples, extracted core | OUT settles in 30.7 to 32.7 us and READY follows 9.3 to 11.3 us later, the same for both forced states, because reset in power-down shorts the capacitors to VAZ before release |
 | Every block bench at the crossings of the supply, temperature and passive ranges | `make crossings`, ten block and held-phase loop benches, five crossings, no mismatch | every block works at every crossing, see below |
 
