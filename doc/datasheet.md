@@ -95,7 +95,7 @@ You can use OUT once READY is high. Before that, OUT overshoots its final value 
 
 ## Supply sequencing
 
-VDD and VDDD are meant to come up in either order. The cases below were run outside the sign-off (`make records`), on the whole macro with the extracted core except the first, which runs the phase driver alone. No specification row holds them.
+VDD and VDDD can come up in either order. The cases below were run outside the sign-off (`make records`), on the whole macro with the extracted core except the first, which runs the phase driver alone. No specification row holds them.
 
 | Case | Result |
 |---|---|
