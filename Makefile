@@ -112,9 +112,9 @@ records: views
 
 # Datasheet curves
 # The curves come from the last sign-off run in build/signoff/ducaz (make test)
-# and from two short held-phase runs made here. The script needs matplotlib.
+# and from a short held-phase supply sweep made here. The script needs matplotlib.
 datasheet: views
-	signoff sim signoff/ducaz.toml psrr_ac noise_spectrum --corner tt -j 2 --out build/datasheet
+	signoff sim signoff/ducaz.toml psrr_ac --corner tt --out build/datasheet
 	$(PYTHON) doc/plots.py --signoff build/signoff/ducaz --records build/datasheet --out doc
 
 # Range crossings outside CI

@@ -132,10 +132,10 @@ def offset_plot(signoff, out):
     save(figure, out / "datasheet_offset.png")
 
 
-def held_phase_plot(records, bench, files, scale, label, title):
-    """Both held phases of one sweep, with the axes labelled."""
+def held_phase_plot(root, bench, files, scale, label, title):
+    """Both held phases of one sweep at tt, with the axes labelled."""
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
-    folder = run_folder(records, bench, "tt")
+    folder = run_folder(root, bench, "tt")
     draw = axis.loglog if scale == "log" else axis.semilogx
     for phase in (1, 2):
         data = columns(folder / files.format(phase=phase), 2)
@@ -157,8 +157,8 @@ def psrr_plot(records, signoff, out):
     save(figure, out / "datasheet_psrr.png")
 
 
-def noise_plot(records, out):
-    figure, axis = held_phase_plot(records, "noise_spectrum", "noise_phase{phase}.txt", "log", "input noise (nV/rtHz)",
+def noise_plot(signoff, out):
+    figure, axis = held_phase_plot(signoff, "noise", "noise_phase{phase}.txt", "log", "input noise (nV/rtHz)",
                                    "Input noise referred to SENSP - SENSN, .noise of each held phase at tt")
     axis.legend(fontsize=7)
     save(figure, out / "datasheet_noise.png")
@@ -167,7 +167,7 @@ def noise_plot(records, out):
 def main():
     parser = argparse.ArgumentParser(description="Draw the datasheet curves.")
     parser.add_argument("--signoff", type=Path, default=Path("build/signoff/ducaz"), help="folder of the last sign-off run")
-    parser.add_argument("--records", type=Path, default=Path("build/datasheet"), help="folder of the datasheet runs")
+    parser.add_argument("--records", type=Path, default=Path("build/datasheet"), help="folder of the held-phase supply sweep")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     args = parser.parse_args()
     try:
@@ -175,7 +175,7 @@ def main():
         transfer_plot(args.signoff, args.out)
         offset_plot(args.signoff, args.out)
         psrr_plot(args.records, args.signoff, args.out)
-        noise_plot(args.records, args.out)
+        noise_plot(args.signoff, args.out)
     except (PlotError, OSError, ValueError) as error:
         print(f"plots: {error}", file=sys.stderr)
         sys.exit(1)

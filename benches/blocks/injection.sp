@@ -9,7 +9,8 @@
 .include build/xschem/ducaz_output_stage.spice
 .include build/xschem/ducaz_gain_network.spice
 .include ../../spice/ducaz_core.spice
-.param vdd=3.3 period=4u gap=8n edge=2n cycles=16 release=1u
+.param vdd=3.3 period=4u gap=8n edge=2n cycles=16 release=1u nout_wire=3f
+.csparam nout_wire={nout_wire}
 
 .csparam period={period}
 .csparam gap={gap}
@@ -43,7 +44,7 @@ xs3copy nout_copy cn1_copy 0 vdd_src vdd_src 0 ducaz_switch
 xs5copy nout_copy cm1_copy 0 vdd_src vdd_src 0 ducaz_switch
 vcn1copy cn1_copy vazc 0
 vcm1copy cm1_copy vazc 0
-xwnoutcopy nout_copy 0 cparasitic C=3f
+xwnoutcopy nout_copy 0 cparasitic C={nout_wire}
 vmp mp_copy cm_copy dc 0 ac 0
 vma ma_copy vazc dc 0 ac 0
 xmaincopy vdd_src 0 mp_copy cm_copy ma_copy vazc mout_copy vbpc vcpc vcnc vbnc ducaz_ota_main
@@ -291,6 +292,7 @@ let share_phi2_uv = cp_phi2_ff*1e-15*nout_phi2/(gm_null*half)*1e6
 let cp_mean = (cp_phi1_ff + cp_phi2_ff)/2*1e-15
 let dv_mean = (abs(nout_phi1) + abs(nout_phi2))/2
 let cp_node_ff = $nout_c*1e15
+let cp_devices_ff = cp_node_ff - nout_wire*1e15
 let charge_sharing_uv = 2*cp_node_ff*1e-15*dv_mean/(gm_null*half)*1e6
 let charge_sharing_moved_uv = 2*cp_mean*dv_mean/(gm_null*half)*1e6
 
@@ -326,7 +328,7 @@ foreach edge s2_close s2_open s1_close s1_open
   set kstep = "{$edge}_kick_step_mv"
   set figures = ( $figures $kpeak $kstep )
 end
-set figures = ( $figures dv_phi1_mv dv_phi2_mv gap_swing_phi1_mv gap_swing_phi2_mv cp_node_ff cp_phi1_ff cp_phi2_ff )
+set figures = ( $figures dv_phi1_mv dv_phi2_mv gap_swing_phi1_mv gap_swing_phi2_mv cp_node_ff cp_devices_ff cp_phi1_ff cp_phi2_ff )
 set figures = ( $figures share_phi1_uv share_phi2_uv charge_sharing_uv charge_sharing_moved_uv systematic_uv )
 set figures = ( $figures bench_amplifier_uv bench_residual_uv bench_phi1_uv bench_phi2_uv bench_cycle_change_uv )
 set figures = ( $figures gain_null main_offset_uv null_offset_uv main_shift_uv null_shift_uv cm_level_uv cn_level_uv )

@@ -284,13 +284,13 @@ def main():
     # Gather the block figures
     core = require(figures(logs["core"]), [
         "gm_null_us", "alpha_n", "alpha_m", "hold_pf", "gain_null", "cm_level_uv", "cn_level_uv",
-        "cm_pedestal_uv", "cn_pedestal_uv", "cm_close_step_uv", "cn_close_step_uv", "cp_node_ff",
+        "cm_pedestal_uv", "cn_pedestal_uv", "cm_close_step_uv", "cn_close_step_uv", "cp_devices_ff",
         "main_offset_uv", "null_offset_uv", "main_shift_uv", "null_shift_uv"], "the core bench")
     noise = require(figures(logs["noise"]), ["noise_main", "noise_null", "noise_network"], "the noise bench")
 
-    # Take the node's devices from the copy, less its 3 fF wire estimate, and the wiring from the layout
-    cp = (core["cp_node_ff"] - 3.0) * 1e-15 + wiring + extra_nout
-    print(f"cp_devices_ff = {core['cp_node_ff'] - 3.0:.3f}")
+    # Take the node's devices from the copy and its wiring from the layout
+    cp = core["cp_devices_ff"] * 1e-15 + wiring + extra_nout
+    print(f"cp_devices_ff = {core['cp_devices_ff']:.3f}")
     print(f"cp_wiring_ff = {wiring * 1e15:.3f}")
     print(f"cp_ff = {cp * 1e15:.3f}")
     for net in PHASE_NETS:

@@ -110,7 +110,7 @@ OUT and READY are valid only while CLK runs. A stopped clock freezes one phase, 
 
 ## Curves
 
-The curves are drawn by `doc/plots.py` (`make datasheet`) from the sign-off run named above and from two held-phase sweeps at tt.
+The curves are drawn by `doc/plots.py` (`make datasheet`) from the sign-off run named above (its `noise` bench writes the held-phase spectra) and from a held-phase supply sweep at tt (`psrr_ac`, extracted core).
 
 ![Wake-up of OUT and READY at each corner](datasheet_wake.png)
 

@@ -250,9 +250,9 @@ These figures come from the `model` bench in the fresh-clone CI run of commit b3
 
 Note that the core bench's own residual, +2.34 uV, differs from the macro's -3.14 uV, while the model evaluated on that bench's figures lands on the macro's. The bench's phases have ideal edges and the macro's come from the phase driver, so part of the agreement may be chance, and the next case shows it. The bench itself does not bear out the model's phase weighting either. Its average V(INP) - V(INN) is -3.24 uV in phase 1 and -0.09 uV in phase 2, while the model's Cm pedestal term alone puts +8.4 uV in phase 1. Its Cn terms nearly cancel, because the step as S3 and S4 close (+49.5 uV) undoes the pedestal as they open (-50.5 uV).
 
-**20 fF on the null output.** With 20 fF added on the null output in every deck (`make records`, `model` with `extra_nout` at 20 fF, tt), the macro's residual moves from -3.14 to -3.92 uV, a shift of -0.78 uV, and the core bench's own residual moves by -0.71 uV. The model moves from -3.18 to -2.35 uV, +0.83 uV, so it misses this shift in sign. The added capacitance halves the null output's swing in the gap (18 mV in place of 42 mV), the pedestals (-26 in place of -50 uV) and the charge that lands on Cn1, and the model's terms each move by more than the whole shift. The case stays in `signoff/pending`.
+**20 fF on the null output.** With 20 fF added on the null output in every deck (`make records`, `model` with `extra_nout` at 20 fF, tt, extracted core), the macro's residual moves from -3.14 to -3.92 uV, a shift of -0.78 uV, and the core bench's own residual moves by -0.71 uV. The model moves from -3.18 to -2.35 uV, +0.83 uV, so it misses this shift in sign. The added capacitance halves the null output's swing in the gap (18 mV in place of 42 mV), the pedestals (-26 in place of -50 uV) and the charge that lands on Cn1, and the model's terms each move by more than the whole shift. The case stays in `signoff/pending`.
 
-The model's input noise at 1 kHz is 109.1 nV/rtHz in phase 1 and 104.0 nV/rtHz in phase 2 (the main amplifier 102.4, the null 98.0 and the network 18.7 nV/rtHz), against 109.1 and 104.7 nV/rtHz from `.noise` of the held phases at tt (`noise_spectrum`). Both are held-phase estimates, in which the flicker noise that the auto-zero removes is still counted.
+The model's input noise at 1 kHz is 109.1 nV/rtHz in phase 1 and 104.0 nV/rtHz in phase 2 (the main amplifier 102.4, the null 98.0 and the network 18.7 nV/rtHz), against 109.1 and 104.7 nV/rtHz from `.noise` of the held phases at tt (`noise`, extracted core). The model's figures come from the `model` bench in the fresh-clone CI run of commit b3a0db7. Both are held-phase estimates, in which the flicker noise that the auto-zero removes is still counted.
 
 The planted fault `cn2_tenth` draws Cn2 at a tenth of its area in the layout and the core netlist. The macro's residual becomes +127.8 uV, and the model's injection term moves from +0.94 to +130.1 uV and its charge-sharing term from -4.1 to -126.7 uV, because it converts the pair's closing step to a charge with one hold capacitance for all four. The model then reads +3.4 uV and every agreement row fails (4.87, 4.94 and 4.72 of the band), in the faults check of the fresh-clone CI run of commit b3a0db7.
 
