@@ -260,7 +260,7 @@ The planted fault `cn2_tenth` draws Cn2 at a tenth of its area in the layout and
 
 `make flow` places and routes the sequencer from `rtl/ducaz_sequencer.sv` with the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2), in `build/flow`, and prints the figures of the rows `sequencer_route`, `sequencer_setup_slack` and `sequencer_hold_slack`. The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the kit's standard cells together, with a 5% derate on every delay. When it has finished, the script loads the final database and its extracted parasitics into OpenROAD again with both Liberty files and the same constraints, and it takes the worse corner for each slack. Every port other than CLK is given a fifth of the 4 us period outside the block, with a minimum of 0. The routing violations are those that detailed routing leaves, plus any signal net without wires in the final database. The clock tree is built in clusters of 8 sinks at most, because Liberty's fanout limit of 8 binds the tree too, and the tracks of Metal1 to Metal5 are put on the cell grid (0.48 um by 0.42 um) with 30% of the routing capacity held back. If you change the RTL or the constraints, run `signoff sim signoff/ducaz.toml flow --corner tt` to judge the three rows.
 
-The figures below come from that command (run `ducaz.sim.flow`).
+The figures below come from that command, on the sequencer's routed layout, and the fresh-clone CI run of commit b3a0db7 gave the same three slack and violation figures.
 
 | Figure | Value |
 |---|---|
