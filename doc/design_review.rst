@@ -252,7 +252,7 @@ was built and the sign-off was timed.
    * - 25
      - An offset sample costs about 920 time points a clock period, some
        410 of them within 16 ns of each clock edge, so a whole CI run
-       takes about 40 minutes on 8 cores.
+       takes about 38 minutes on 8 cores.
      - Breaks the 30-minute aim, not the 120-minute limit.
      - None found. KLU, a 50 ns step limit, slower bridge edges and trtol
        3 were tried and recorded, and none gives more than 3%. The wake
@@ -264,7 +264,7 @@ Planted faults
 
 Each fault is a patch that the sign-off applies to a copy of the project,
 and each must fail the row named. All four were caught in the fresh-clone CI
-run of commit b3a0db7 (the faults check of each configuration).
+run of commit 4884dbd (the faults check of each configuration).
 
 .. list-table::
    :header-rows: 1

@@ -53,7 +53,7 @@ OUT and READY are valid only while CLK runs. A stopped clock freezes one phase, 
 
 ## Results
 
-The figures below come from one whole sign-off run, `signoff run signoff/ducaz.toml`, made by `.ci/run` in a fresh clone of commit b3a0db7 with an empty HOME. Every macro bench simulates the auto-zero core from its drawn layout, extracted C only, and the other blocks (bias, phase driver, output stage, gain network, the sequencer's kit cells) from their schematics, which signoff reports as "on the schematic". The start-up row simulates the bias schematic alone, and the model rows compare the Python model with the macro on the extracted core. Each row holds over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and the offset rows over ten fixed-seed mismatch samples at each corner. The offset, supply step, tone and transfer benches run the sequencer's gate netlist in Icarus through d_cosim, and the wake-up and supply current benches run it as transistors of the kit's cells. The sequencer rows come from its Icarus benches and from its layout in the kit's stock OpenROAD flow.
+The figures below come from one whole sign-off run, `signoff run signoff/ducaz.toml`, made by `.ci/run` in a fresh clone of commit 4884dbd with an empty HOME. Every macro bench simulates the auto-zero core from its drawn layout, extracted C only, and the other blocks (bias, phase driver, output stage, gain network, the sequencer's kit cells) from their schematics, which signoff reports as "on the schematic". The start-up row simulates the bias schematic alone, and the model rows compare the Python model with the macro on the extracted core. Each row holds over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and the offset rows over ten fixed-seed mismatch samples at each corner. The offset, supply step, tone and transfer benches run the sequencer's gate netlist in Icarus through d_cosim, and the wake-up and supply current benches run it as transistors of the kit's cells. The sequencer rows come from its Icarus benches and from its layout in the kit's stock OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -89,7 +89,7 @@ The core's own configuration, `signoff run signoff/ducaz_core.toml`, passes DRC,
 |---|---|---|---|---|---|---|---|
 | Residual input offset of the extracted auto-zero core in its gain-20 loop, the error of OUT referred to the input, untrimmed, worst of a fixed-seed mismatch run | at most 100 | 16.349 | uV | fast sample 9 | 1.0472 | 16.349 | met |
 
-That run ended in SIGNOFF PASS for both configurations and took 2384 s in all (the macro's specification check 1863 s, its faults 206 s, the core's configuration about 310 s). The four planted faults were caught: the Miller capacitor at a quarter of its area (phase margin row), READY cleared by PD alone (sequencer bench), the hold capacitor Cn2 at a tenth of its area (model rows), and the reference switch S6 with its two clock lines crossed (LVS of the core). The only open item is a recorded case outside CI, in which the model does not predict the offset shift from 20 fF added on the null output. Block figures, design failures and recorded cases are in `doc/design_notes.md`, the review findings in `doc/design_review.rst`, and the datasheet in `doc/datasheet.md`.
+That run ended in SIGNOFF PASS for both configurations and took 2302 s in all (the macro's specification check 1805 s, its faults 198 s, the core's configuration about 290 s). The four planted faults were caught: the Miller capacitor at a quarter of its area (phase margin row), READY cleared by PD alone (sequencer bench), the hold capacitor Cn2 at a tenth of its area (model rows), and the reference switch S6 with its two clock lines crossed (LVS of the core). `signoff/pending` lists the two missed stretch rows with their best figures and a recorded case outside CI, in which the model does not predict the offset shift from 20 fF added on the null output. Block figures, design failures and recorded cases are in `doc/design_notes.md`, the review findings in `doc/design_review.rst`, and the datasheet in `doc/datasheet.md`.
 
 ## Offset model
 

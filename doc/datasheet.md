@@ -50,7 +50,7 @@ Note that each phase lasts half a clock period, so the clock's duty cycle sets t
 
 ## Electrical characteristics
 
-Each row is a row of the specification, with its limit, and the least, typical and greatest figure over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and over ten fixed-seed mismatch samples at each corner where the row has samples. Typical is the tt figure, or the median of the ten tt samples. Every figure comes from one sign-off run, `signoff run signoff/ducaz.toml` in the fresh-clone CI run of commit b3a0db7. "Extracted core" means that the auto-zero core is simulated from its drawn layout, extracted C only, with the other blocks from their schematics. The sequencer runs as its gate netlist in Icarus, except in the wake-up and supply current rows, where it runs as transistors of the kit's cells.
+Each row is a row of the specification, with its limit, and the least, typical and greatest figure over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and over ten fixed-seed mismatch samples at each corner where the row has samples. Typical is the tt figure, or the median of the ten tt samples. Every figure comes from one sign-off run, `signoff run signoff/ducaz.toml` in the fresh-clone CI run of commit 4884dbd. "Extracted core" means that the auto-zero core is simulated from its drawn layout, extracted C only, with the other blocks from their schematics. The sequencer runs as its gate netlist in Icarus, except in the wake-up and supply current rows, where it runs as transistors of the kit's cells.
 
 | Parameter | Conditions | Least | Typical | Greatest | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|

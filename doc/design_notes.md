@@ -131,22 +131,22 @@ One offset sample at tt costs these, in ngspice's user time for the 124 us deck 
 
 So the 3 s target is met only by the schematic at trtol 7, which stalls now and then. The extracted core and trtol 1 each cost about 1.5 times.
 
-The last fresh-clone CI run (commit b3a0db7, with the model bench, four faults and the wake bench cut to 80 us) took 2384 s in all: the macro's specification check 1863 s, its faults 206 s and the core's configuration about 310 s. Its runs, eight at a time and each on one thread, took these wall times.
+The last fresh-clone CI run (commit 4884dbd, with the model bench, four faults and the wake bench cut to 80 us) took 2302 s in all: the macro's specification check 1805 s, its faults 198 s and the core's configuration about 290 s. Its runs, eight at a time and each on one thread, took these wall times.
 
 | Bench | Runs | Wall time of one run (s) | Sum (s) |
 |---|---|---|---|
-| offset | 30 | 193 to 385 | 7860 |
-| core_offset (core configuration) | 30 | 71 to 78 | 2235 |
-| psrr | 3 | 457 to 857 | 1783 |
-| wake | 3 | 293 to 864 | 1468 |
-| transfer | 3 | 251 to 445 | 953 |
-| supply_step | 3 | 207 to 386 | 809 |
-| supply | 3 | 123 to 399 | 656 |
-| model | 1 | 241, five ngspice runs side by side | about 850 of CPU |
-| flow | 1 | 80 | 80 |
-| stability, noise, startup | 9 | 2 to 24 | 92 |
+| offset | 30 | 195 to 380 | 7680 |
+| core_offset (core configuration) | 30 | 68 to 76 | 2119 |
+| psrr | 3 | 427 to 833 | 1701 |
+| wake | 3 | 270 to 796 | 1353 |
+| transfer | 3 | 248 to 428 | 929 |
+| supply_step | 3 | 189 to 369 | 771 |
+| supply | 3 | 113 to 368 | 604 |
+| model | 1 | 240, five ngspice runs side by side | about 850 of CPU |
+| flow | 1 | 86 | 86 |
+| stability, noise, startup | 9 | 2 to 23 | 90 |
 
-The sum is about 16,800 s of CPU, above the 14,400 CPU-s budget, and the run took 40 minutes against the 30 aimed at. The earlier run below, made while other work shared the cores, is kept for comparison.
+The sum is about 16,200 s of CPU, above the 14,400 CPU-s budget, and the run took 38 minutes against the 30 aimed at. The run of commit b3a0db7 before it took 2384 s with the same figures. The earlier run below, made while other work shared the cores, is kept for comparison.
 
 The fresh-clone CI run that made the previous README's figures took 2882 s in all, with the macro's specification check at 2477 s and the core's at 355 s, and 311 minutes of CPU. During its first 25 minutes the recorded runs shared the eight cores with it, so a CI run alone should be shorter, but it stays above the 30 minutes aimed at. The wall time of each run in that sign-off, eight runs at a time, is below, with every run on one thread.
 
@@ -172,7 +172,7 @@ An offset sample at tt spends about 920 time points on each clock period, some 4
 | The d_cosim output bridges' edges at 300 ps in place of 50 ps | 117.8 against 118.8, 64 us | 1% faster | not read |
 | trtol 3 through `xtrtol` with a 10 ns step limit, the setting that passed the stall cases | 137.4 against 118.8, 64 us | 16% slower | not read |
 
-None of them is worth its risk, so the decks keep their settings. The one cut made is the wake bench's stop time, from 102 us to 80 us. Its final value is taken over the last two clock periods, now 72 to 80 us, more than 25 us after READY rises at the worst recorded slow sample. The offset bench keeps the 120 us of the plan, and a whole CI run stays above 30 minutes on 8 cores (40 minutes in the last one).
+None of them is worth its risk, so the decks keep their settings. The one cut made is the wake bench's stop time, from 102 us to 80 us. Its final value is taken over the last two clock periods, now 72 to 80 us, more than 25 us after READY rises at the worst recorded slow sample. The offset bench keeps the 120 us of the plan, and a whole CI run stays above 30 minutes on 8 cores (38 minutes in the last one).
 
 The model bench costs about 850 s of CPU at tt (four minutes of wall time, its five ngspice runs side by side), and its fault reruns it once.
 
@@ -246,21 +246,21 @@ The bench `model` (`benches/model/run.py`) runs five decks side by side at the c
 | 5 mV on the main pair (raw offset +1.24 mV) | -5.11 | -4.39 | 0.242 |
 | 5 mV on the null pair (raw offset +1.23 mV) | +0.58 | -0.68 | 0.419 |
 
-These figures come from the `model` bench in the fresh-clone CI run of commit b3a0db7, extracted core. The run before the leaf redraw gave the same macro figures and a model 0.01 uV different. The model gets the direction of both shifts right and their size about 50% too large. A_n,p is 23,500, alpha_m 5.03 and alpha_n 9.96, and Cp is 11.0 fF (5.2 fF of devices and 5.8 fF of wiring). The extracted null output couples 187 aF to PHI1B, 163 aF to PHI1, 131 aF to PHI2B, 88 aF to PHI2, 70 aF to PHI1R and 52 aF to PHI1RB.
+These figures come from the `model` bench in the fresh-clone CI run of commit 4884dbd, extracted core. The run before the leaf redraw gave the same macro figures and a model 0.01 uV different. The model gets the direction of both shifts right and their size about 50% too large. A_n,p is 23,500, alpha_m 5.03 and alpha_n 9.96, and Cp is 11.0 fF (5.2 fF of devices and 5.8 fF of wiring). The extracted null output couples 187 aF to PHI1B, 163 aF to PHI1, 131 aF to PHI2B, 88 aF to PHI2, 70 aF to PHI1R and 52 aF to PHI1RB.
 
 Note that the core bench's own residual, +2.34 uV, differs from the macro's -3.14 uV, while the model evaluated on that bench's figures lands on the macro's. The bench's phases have ideal edges and the macro's come from the phase driver, so part of the agreement may be chance, and the next case shows it. The bench itself does not bear out the model's phase weighting either. Its average V(INP) - V(INN) is -3.24 uV in phase 1 and -0.09 uV in phase 2, while the model's Cm pedestal term alone puts +8.4 uV in phase 1. Its Cn terms nearly cancel, because the step as S3 and S4 close (+49.5 uV) undoes the pedestal as they open (-50.5 uV).
 
 **20 fF on the null output.** With 20 fF added on the null output in every deck (`make records`, `model` with `extra_nout` at 20 fF, tt, extracted core), the macro's residual moves from -3.14 to -3.92 uV, a shift of -0.78 uV, and the core bench's own residual moves by -0.71 uV. The model moves from -3.18 to -2.35 uV, +0.83 uV, so it misses this shift in sign. The added capacitance halves the null output's swing in the gap (18 mV in place of 42 mV), the pedestals (-26 in place of -50 uV) and the charge that lands on Cn1, and the model's terms each move by more than the whole shift. The case stays in `signoff/pending`.
 
-The model's input noise at 1 kHz is 109.1 nV/rtHz in phase 1 and 104.0 nV/rtHz in phase 2 (the main amplifier 102.4, the null 98.0 and the network 18.7 nV/rtHz), against 109.1 and 104.7 nV/rtHz from `.noise` of the held phases at tt (`noise`, extracted core). The model's figures come from the `model` bench in the fresh-clone CI run of commit b3a0db7. Both are held-phase estimates, in which the flicker noise that the auto-zero removes is still counted.
+The model's input noise at 1 kHz is 109.1 nV/rtHz in phase 1 and 104.0 nV/rtHz in phase 2 (the main amplifier 102.4, the null 98.0 and the network 18.7 nV/rtHz), against 109.1 and 104.7 nV/rtHz from `.noise` of the held phases at tt (`noise`, extracted core). The model's figures come from the `model` bench in the fresh-clone CI run of commit 4884dbd. Both are held-phase estimates, in which the flicker noise that the auto-zero removes is still counted.
 
-The planted fault `cn2_tenth` draws Cn2 at a tenth of its area in the layout and the core netlist. The macro's residual becomes +127.8 uV, and the model's injection term moves from +0.94 to +130.1 uV and its charge-sharing term from -4.1 to -126.7 uV, because it converts the pair's closing step to a charge with one hold capacitance for all four. The model then reads +3.4 uV and every agreement row fails (4.87, 4.94 and 4.72 of the band), in the faults check of the fresh-clone CI run of commit b3a0db7.
+The planted fault `cn2_tenth` draws Cn2 at a tenth of its area in the layout and the core netlist. The macro's residual becomes +127.8 uV, and the model's injection term moves from +0.94 to +130.1 uV and its charge-sharing term from -4.1 to -126.7 uV, because it converts the pair's closing step to a charge with one hold capacitance for all four. The model then reads +3.4 uV and every agreement row fails (4.87, 4.94 and 4.72 of the band), in the faults check of the fresh-clone CI run of commit 4884dbd.
 
 ## Sequencer flow
 
 `make flow` places and routes the sequencer from `rtl/ducaz_sequencer.sv` with the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2), in `build/flow`, and prints the figures of the rows `sequencer_route`, `sequencer_setup_slack` and `sequencer_hold_slack`. The flow repairs and times the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the kit's standard cells together, with a 5% derate on every delay. When it has finished, the script loads the final database and its extracted parasitics into OpenROAD again with both Liberty files and the same constraints, and it takes the worse corner for each slack. Every port other than CLK is given a fifth of the 4 us period outside the block, with a minimum of 0. The routing violations are those that detailed routing leaves, plus any signal net without wires in the final database. The clock tree is built in clusters of 8 sinks at most, because Liberty's fanout limit of 8 binds the tree too, and the tracks of Metal1 to Metal5 are put on the cell grid (0.48 um by 0.42 um) with 30% of the routing capacity held back. If you change the RTL or the constraints, run `signoff sim signoff/ducaz.toml flow --corner tt` to judge the three rows.
 
-The figures below come from that command, on the sequencer's routed layout, and the fresh-clone CI run of commit b3a0db7 gave the same three slack and violation figures.
+The figures below come from that command, on the sequencer's routed layout, and the fresh-clone CI run of commit 4884dbd gave the same three slack and violation figures.
 
 | Figure | Value |
 |---|---|
