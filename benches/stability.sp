@@ -9,10 +9,23 @@ ibreak 0 out dc 0 ac 0
 .control
 set num_threads=1
 
+* Hold OUT at 0.3, 1.5 and 2.5 V in turn (levels 03, 15, 25), because the
+* output stage's gm and the Miller pole move with the output level. The input
+* levels go through shell variables, since each analysis starts a new plot.
+set worst_phase1 = 999
+set worst_phase2 = 999
+
 foreach phase 1 2
-  echo "stability: phase {$phase} held"
+ foreach level 03 15 25
+  echo "stability: phase {$phase} held, OUT at level {$level}"
   alterparam phase=$phase
   reset
+  let vin = ($level/10 - 0.5)/20
+  let vin_step = vin + 0.001
+  set vin = "$&vin"
+  set vin_step = "$&vin_step"
+  alter @vsensp[dc] = $vin
+  alter @vsensp[pulse] = [ $vin $vin 2u 100n 100n 1 2 ]
 
   * inject voltage
   alter @vbreak[acmag]=1
@@ -53,17 +66,26 @@ foreach phase 1 2
   * starts wherever the first point of the sweep happens to lie.
   let pm = crossover_margin - 360*floor((crossover_margin + 180)/360)
   let ugf_khz = crossover_hz/1e3
-  echo "ugf_phase{$phase}_khz = $&ugf_khz"
-  echo "pm_phase{$phase}_deg = $&pm"
+  echo "ugf_phase{$phase}_out{$level}_khz = $&ugf_khz"
+  echo "pm_phase{$phase}_out{$level}_deg = $&pm"
+  if $phase = 1
+    if pm lt $worst_phase1
+      set worst_phase1 = "$&pm"
+    end
+  else
+    if pm lt $worst_phase2
+      set worst_phase2 = "$&pm"
+    end
+  end
   if (voltage_crossover_hz gt 0) and (voltage_crossover_margin gt -999)
     let pm_voltage = voltage_crossover_margin - 360*floor((voltage_crossover_margin + 180)/360)
     let ugf_voltage_khz = voltage_crossover_hz/1e3
-    echo "ugf_voltage_phase{$phase}_khz = $&ugf_voltage_khz"
-    echo "pm_voltage_phase{$phase}_deg = $&pm_voltage"
+    echo "ugf_voltage_phase{$phase}_out{$level}_khz = $&ugf_voltage_khz"
+    echo "pm_voltage_phase{$phase}_out{$level}_deg = $&pm_voltage"
   end
 
   * step the input 1 mV with the loop closed
-  alter @vsensp[pulse] = [ 0.05 0.051 2u 100n 100n 1 2 ]
+  alter @vsensp[pulse] = [ $vin $vin_step 2u 100n 100n 1 2 ]
   tran 10n 22u
   let out_before = -1
   let out_peak = -1
@@ -81,14 +103,19 @@ foreach phase 1 2
   * Give no overshoot unless the step arrived at about 20 mV and settled.
   let step_mv = (out_final - out_before)*1e3
   let drift_pct = 100*abs(out_final - out_late)/(out_final - out_before)
-  echo "step_phase{$phase}_mv = $&step_mv"
-  echo "step_drift_phase{$phase}_pct = $&drift_pct"
+  echo "step_phase{$phase}_out{$level}_mv = $&step_mv"
+  echo "step_drift_phase{$phase}_out{$level}_pct = $&drift_pct"
   if (step_mv lt 15) or (step_mv gt 25) or (drift_pct gt 1)
     echo "stability: step in phase {$phase} did not settle near 20 mV"
     quit 1
   end
   let overshoot = 100*(out_peak - out_final)/(out_final - out_before)
-  echo "overshoot_phase{$phase}_pct = $&overshoot"
+  echo "overshoot_phase{$phase}_out{$level}_pct = $&overshoot"
+ end
 end
+
+* print the worst of the three output levels
+echo "pm_phase1_deg = $worst_phase1"
+echo "pm_phase2_deg = $worst_phase2"
 .endc
 .end
