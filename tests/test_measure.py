@@ -35,13 +35,19 @@ def test_offset_recovered_with_sign(tmp_path, offset):
     assert got[0] == pytest.approx(offset, abs=0.5e-6)
 
 
-@pytest.mark.parametrize("first, second", [(20e-6, -45e-6), (-45e-6, 20e-6)])
-def test_worse_window_picked_in_both_orders(first, second):
+# The worse window is negative in the first pair of cases and positive in the
+# mirrored pair, so a signed minimum or maximum in place of the worst by
+# magnitude fails one of them.
+@pytest.mark.parametrize("first, second, worse", [
+    (20e-6, -45e-6, -45e-6), (-45e-6, 20e-6, -45e-6),
+    (-20e-6, 45e-6, 45e-6), (45e-6, -20e-6, 45e-6),
+])
+def test_worse_window_picked_in_both_orders(first, second, worse):
     time = np.linspace(0, 130e-6, 26001)
     value = np.where(time < 85e-6, first, second) + 1e-3 * np.sin(2 * np.pi * time / PERIOD)
     offsets, worst = measure.residual(time, value, [(50e-6, 70e-6), (100e-6, 120e-6)], PERIOD)
     assert offsets == pytest.approx([first, second], abs=0.5e-6)
-    assert worst == pytest.approx(-45e-6, abs=0.5e-6)
+    assert worst == pytest.approx(worse, abs=0.5e-6)
 
 
 def macro_columns(offset, sense, amplifier_input, time):
@@ -72,15 +78,21 @@ def test_network_share_is_the_rest(tmp_path, capsys):
     assert float(printed.split("network_uv = ")[1].split()[0]) == pytest.approx(-19.5, abs=0.05)
 
 
-def test_command_prints_magnitude_of_worse_window(tmp_path, capsys):
+@pytest.mark.parametrize("first, second", [(10e-6, -30e-6), (-30e-6, 10e-6), (-10e-6, 30e-6), (30e-6, -10e-6)])
+def test_command_prints_magnitude_of_worse_window(tmp_path, capsys, first, second):
     time = np.linspace(0, 130e-6, 13001)
-    error = np.where(time < 85e-6, 10e-6, -30e-6)
-    path = write(tmp_path / "offset.txt", time, 20 * error, np.zeros_like(time), np.zeros_like(time))
+    error = np.where(time < 85e-6, first, second)
+    amplifier = np.where(time < 85e-6, 1e-6, 2e-6)
+    path = write(tmp_path / "offset.txt", time, 20 * error, np.zeros_like(time), amplifier)
     assert measure.main(["offset", str(path), "--windows", "50e-6:70e-6,100e-6:120e-6"]) == 0
     printed = capsys.readouterr().out
-    assert "window1_uv = 10.0000" in printed
-    assert "window2_uv = -30.0000" in printed
+    assert f"window1_uv = {first * 1e6:.4f}" in printed
+    assert f"window2_uv = {second * 1e6:.4f}" in printed
     assert "residual_uv = 30.0000" in printed
+
+    # The amplifier's share is the one of the worse window.
+    worse_amplifier = 1.0 if abs(first) > abs(second) else 2.0
+    assert f"amplifier_uv = {worse_amplifier:.4f}" in printed
 
 
 def test_two_column_offset_file_fails(tmp_path, capsys):
@@ -103,7 +115,10 @@ def test_shift_between_windows(tmp_path, capsys):
     error = np.where(time < 85e-6, 12e-6, 4e-6)
     path = write(tmp_path / "step.txt", time, 20 * error + 20 * 0.01, np.full_like(time, 0.01), np.zeros_like(time))
     assert measure.main(["shift", str(path), "--windows", "50e-6:70e-6,100e-6:120e-6"]) == 0
-    assert "offset_shift_uv = 8.0000" in capsys.readouterr().out
+    printed = capsys.readouterr().out
+    assert "offset_before_uv = 12.0000" in printed
+    assert "offset_after_uv = 4.0000" in printed
+    assert "offset_shift_uv = 8.0000" in printed
 
 
 def test_missing_file_fails(tmp_path):
