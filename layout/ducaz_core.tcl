@@ -205,13 +205,15 @@ proc amplifier {p ox oy size map} {
     strap $sink [expr {$y0 + $gd}] [expr {$X + $xe - $wd / 2}] [expr {$X + $xe + $wd / 2}]
     strap VSS [expr {$y0 - $d}] [expr {$X + $xe - $wd / 2}] [expr {$X + $nx2 - 0.15}]
 
-    # Fold sinks, interdigitated
+    # Fold sinks in common centroid
+    # Four columns alternate ABBA and BAAB row by row, two columns cross.
     set hs [expr {$sink_w / 4.0}]
     set y [expr {$y0 + $h0 + 0.6 + 0.6 + $hs + 0.6}]
     set sx [expr {$X + $nx1 + 2.1 + $ws / 2}]
     for {set r 0} {$r < $sink_rows} {incr r} {
         for {set u 0} {$u < $sink_units} {incr u} {
-            set fold [expr {($u + $r) % 2 ? $fr : $fl}]
+            set column [expr {$sink_units == 4 ? ($u == 1 || $u == 2) : $u}]
+            set fold [expr {($column + $r) % 2 ? $fr : $fl}]
             set gs [mos ${p}sink$r$u sg13_hv_nmos $sink_w $sink_l 2 [expr {$sx + $u * ($ws + 1.2)}] $y [list VSS $fold VSS] $sink]
         }
         strap $fl [expr {$y + $hs / 2}] [expr {$X + $nx1 + 1}] [expr {$X + $nx2 - 1}]
@@ -283,7 +285,7 @@ proc amplifier {p ox oy size map} {
     set ha [expr {$aux_w / 2.0}]
     set wa [width $aux_l 1]
     set y [expr {$ytop + 0.6 + $ha + 0.6}]
-    set order [expr {$aux_units == 2 ? {D A B B A D} : {D A B D}}]
+    set order {D A B B A D}
     set count [llength $order]
     set ax [expr {$X + 47.5 - ($count - 1) / 2.0 * ($wa + 1.2)}]
     pair ${p}aux $order $ax [expr {$wa + 1.2}] $y $aux_w $aux_l 1 \
@@ -341,7 +343,8 @@ proc amplifier {p ox oy size map} {
 # A takes its gate on the top bar and B on the bottom bar, so the two gate
 # straps never meet.
 proc pair {name order x pitch y w l nf anets bnets agate bgate h left right} {
-    set d [expr {$h / 2}]
+    # Keep the dummies' strap between the two upper straps at M3.b on short units
+    set d [expr {max($h / 2, 1.04)}]
     set first [expr {$x + $pitch}]
     set last [expr {$x + ([llength $order] - 2) * $pitch}]
     set half [expr {[width $l $nf] / 2}]
@@ -465,10 +468,10 @@ if {$top ne "ducaz_core"} return
 # The units split each schematic device into its fingers: a main input
 # device of 25 um and two fingers is one unit, and the null fold sink of
 # 48 um and eight fingers is four units of two.
-set main {in_w 25 in_l 1 aux_w 10 aux_l 1 aux_units 2 tail_w 10 tail_l 4 tail_nf 5 tail_count 2
+set main {in_w 25 in_l 1 aux_w 10 aux_l 1 tail_w 10 tail_l 4 tail_nf 5 tail_count 2
     tail_shift -5 auxtail_w 4 auxtail_l 4 auxtail_nf 2 load_w 6.5 load_l 4 casp_w 6.5
     sink_w 12 sink_l 6 sink_units 4 sink_rows 3 diode_w 6 diode_l 6 diode_nf 1 casn_w 14 casn_l 2}
-set null {in_w 20 in_l 1.25 aux_w 8 aux_l 1.25 aux_units 1 tail_w 6 tail_l 4 tail_nf 3 tail_count 1
+set null {in_w 20 in_l 1.25 aux_w 4 aux_l 1.25 tail_w 6 tail_l 4 tail_nf 3 tail_count 1
     tail_shift 0 auxtail_w 2 auxtail_l 12.5 auxtail_nf 1 load_w 5 load_l 8 casp_w 2.5
     sink_w 12 sink_l 12 sink_units 2 sink_rows 4 diode_w 12 diode_l 12 diode_nf 2 casn_w 5 casn_l 2}
 

@@ -127,9 +127,10 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 1740 -240 0 1 {name=MINNC l=1.25u w=20u ng=2 m=1 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -240 0 1 {name=MINND l=1.25u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -440 0 0 {name=MAUXTAIL l=12.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {a tenth of the primary tail, 0.3 uA} 1120 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 660 -240 0 0 {name=MAUXP l=1.25u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {MAUXP and MAUXN take about a tenth of the primary width at a tenth of its current} 1480 -100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2020 -240 0 1 {name=MAUXN l=1.25u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 -240 0 0 {name=MAUXP l=1.25u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MAUXP and MAUXN take about a tenth of the primary width at a tenth of its current,
+two fingers each, so the layout can place them as two units a side in common centroid} 1480 -100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2020 -240 0 1 {name=MAUXN l=1.25u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 500 -440 0 0 {name=MSINKFEED l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 T {one bias unit, 1 uA} 620 -470 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 500 100 0 0 {name=MSINKDIODE l=12u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
