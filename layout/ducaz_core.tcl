@@ -400,11 +400,15 @@ proc passgate {name x y a b ck ckb exit} {
     rect m2 [expr {$c2 - 0.525}] [expr {$y + 4.15}] [expr {$c2 + 0.525}] [expr {$y + 4.45}]
     rect m2 [expr {$c1 + 0.275}] [expr {$yn - 0.3}] [expr {$c1 + 0.525}] [expr {$yn + 0.3}]
     rect m1 [expr {$c1 + 0.39}] [expr {$yp - 0.105}] [expr {$c2 - 0.39}] [expr {$yp + 0.105}]
+    # Two cuts a level, one above the other on the rail
     foreach px [list [expr {$c1 - 0.4}] [expr {$c2 + 0.4}]] {
-        square v2 $px [expr {$y + 9.9}] 0.1
-        square m3 $px [expr {$y + 9.9}] 0.2
-        square v3 $px [expr {$y + 9.9}] 0.1
-        square m4 $px [expr {$y + 9.9}] 0.2
+        set py [expr {$y + 9.9}]
+        foreach layer {m2 m3 m4} {
+            rect $layer [expr {$px - 0.2}] [expr {$py - 0.45}] [expr {$px + 0.2}] [expr {$py + 0.45}]
+        }
+        foreach cut {v2 v3} {
+            rect $cut [expr {$px - 0.1}] [expr {$py - 0.31}] [expr {$px + 0.1}] [expr {$py + 0.31}]
+        }
     }
 
     # Gate CKB through the middle, gate CK around the right side
@@ -446,12 +450,22 @@ proc stack {net x y} {
     strap $net $y [expr {$x - 0.3}] [expr {$x + 0.3}]
 }
 
+# Two Via4 cuts side by side from a Metal4 wire to a Metal5 line
+# The pad may be shifted along the line, away from a wire of another net.
+proc tap {x y {shift 0}} {
+    set x [expr {$x + $shift}]
+    rect m4 [expr {$x - 0.41}] [expr {$y - 0.2}] [expr {$x + 0.41}] [expr {$y + 0.2}]
+    rect m5 [expr {$x - 0.41}] [expr {$y - 0.2}] [expr {$x + 0.41}] [expr {$y + 0.2}]
+    rect v4 [expr {$x - 0.31}] [expr {$y - 0.1}] [expr {$x + 0.31}] [expr {$y + 0.1}]
+}
+
 # Hold-node line on Metal5, tied to the Metal4 wires that end on it
-proc hold {y x1 x2 taps} {
-    rect m5 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
+proc hold {y taps {shifts {}}} {
+    set x1 [tcl::mathfunc::min {*}$taps]
+    set x2 [tcl::mathfunc::max {*}$taps]
+    rect m5 [expr {$x1 - 0.45}] [expr {$y - 0.2}] [expr {$x2 + 0.45}] [expr {$y + 0.2}]
     foreach x $taps {
-        square m4 $x $y 0.2
-        square v4 $x $y 0.1
+        tap $x $y [expr {[dict exists $shifts $x] ? [dict get $shifts $x] : 0}]
     }
 }
 
@@ -582,23 +596,32 @@ set shields [list [expr {$nout - 1.3}] [expr {$nout + 1.52}]]
 set reach [expr {[dict get $pn outy] - 0.5}]
 rect m4 [expr {[lindex $shields 0] - 0.15}] 166.6 [expr {[lindex $shields 0] + 0.15}] $reach
 trunk VSS [lindex $shields 1] 166.6 $reach
-hold 166.9 {*}$shields $shields
+rect m5 [expr {[lindex $shields 0] - 0.2}] 166.7 [expr {[lindex $shields 1] + 0.2}] 167.1
+foreach x $shields {
+    square m4 $x 166.9 0.2
+    square v4 $x 166.9 0.1
+}
 
 # Hold nodes
 # Each hold node is one Metal5 line with Metal4 wires from its switches, its
 # amplifier's aux input and its capacitor landing. The lines run over the
 # supply straps, not over the switches, whose gate wiring they would pick up.
-set land {CM1 38.0 CN1 74.1 CN2 77.8 CM2 109.5}
+# A VSS line runs between the Cm and Cn lines.
+set land {CM1 69.8 CN1 74.35 CN2 79.25 CM2 83.8}
+set rise 151.0
 set holds [list \
-    CM1 151.2 [list [dict get $land CM1] [dict get $pm AUXN] [lindex $ends(s7) 1] [lindex $ends(s5) 1]] \
-    CM2 152.0 [list [dict get $pm AUXP] [lindex $ends(s7) 0] [lindex $ends(s6) 1] [dict get $land CM2]] \
-    CN1 152.8 [list [dict get $land CN1] [lindex $ends(s3) 1] [lindex $ends(s8) 1] [dict get $pn AUXN]] \
-    CN2 153.6 [list [dict get $land CN2] [lindex $ends(s4) 1] [lindex $ends(s8) 0] [dict get $pn AUXP]]]
+    CM1 151.65 [list [dict get $land CM1] [dict get $pm AUXN] [lindex $ends(s7) 1] [lindex $ends(s5) 1]] \
+    CM2 152.45 [list [dict get $pm AUXP] [lindex $ends(s7) 0] [lindex $ends(s6) 1] [dict get $land CM2]] \
+    CN1 154.05 [list [dict get $land CN1] [lindex $ends(s3) 1] [lindex $ends(s8) 1] [dict get $pn AUXN]] \
+    CN2 154.85 [list [dict get $land CN2] [lindex $ends(s4) 1] [lindex $ends(s8) 0] [dict get $pn AUXP]]]
+
+# Shift the S5 tap off the null amplifier's VCN trunk
+set shifts [dict create [lindex $ends(s5) 1] -0.26]
 foreach {net y taps} $holds {
-    hold $y [tcl::mathfunc::min {*}$taps] [tcl::mathfunc::max {*}$taps] $taps
+    hold $y $taps $shifts
     foreach x $taps {
         if {$x == [dict get $land $net]} {
-            rect m4 [expr {$x - 0.15}] 133.6 [expr {$x + 0.15}] $y
+            rect m4 [expr {$x - 0.15}] [expr {$rise - 0.2}] [expr {$x + 0.15}] $y
         } elseif {$x == [dict get $pm AUXN] || $x == [dict get $pm AUXP] || $x == [dict get $pn AUXN] || $x == [dict get $pn AUXP]} {
             rect m4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yb
         } else {
@@ -606,33 +629,81 @@ foreach {net y taps} $holds {
         }
     }
 }
+rect m5 61.5 153.05 130.5 153.45
+foreach x [list 62.0 [dict get $pm VSS]] {
+    tap $x 153.25
+}
 
 # Hold capacitors
 # The four share one Metal5 bottom plate on VSS. Cm1 and Cm2 form the top
-# row and Cn1 and Cn2 the bottom row, and the Cn landings reach their row by
-# TopMetal1 down the gap between the columns, where no phase line runs.
-set plate {8.0 0.0 145.6 130.6}
-rect m5 {*}$plate
-foreach {net x y} {CN1 8.6 0.6 CN2 81.8 0.6 CM1 8.6 66.8 CM2 81.8 66.8} {
+# row and Cn1 and Cn2 the bottom row. The Cn landings come up the gap between
+# the columns on Metal5, each in a slot of the plate with VSS on both sides.
+set gap 76.8
+set slots {72.4 76.3 77.3 81.2}
+rect m5 8.0 0.0 145.6 28.5
+rect m5 8.0 28.5 [lindex $slots 0] 132.4
+rect m5 [lindex $slots 3] 28.5 145.6 132.4
+rect m5 [lindex $slots 1] 28.5 [lindex $slots 2] 150.5
+foreach {net x y} {CN1 8.6 0.6 CN2 81.8 0.6 CM1 8.6 68.0 CM2 81.8 68.0} {
     rect mimcap $x $y [expr {$x + 63.2}] [expr {$y + 63.2}]
     rect mimcc [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + 62.8}] [expr {$y + 62.8}]
     rect m6 [expr {$x + 0.4}] [expr {$y + 0.4}] [expr {$x + 62.8}] [expr {$y + 62.8}]
 }
-square v4 62.0 129.0 0.1
-square m4 62.0 129.0 0.2
-foreach {net x} $land {
-    square m4 $x 133.6 0.2
-    square v4 $x 133.6 0.1
-    square m5 $x 133.6 1.0
-    square v5 $x 133.6 0.5
-    square m6 $x 133.6 1.0
+
+# Tie the plate along its top edge
+rect m4 8.1 131.6 145.5 132.4
+foreach {x1 x2} [list 8.3 [expr {[lindex $slots 0] - 0.3}] \
+                      [expr {[lindex $slots 1] + 0.2}] [expr {[lindex $slots 2] - 0.2}] \
+                      [expr {[lindex $slots 3] + 0.3}] 145.3] {
+    rect v4 $x1 131.8 $x2 132.2
 }
-rect m6 37.0 129.0 39.0 134.6
-rect m6 108.5 129.0 110.5 134.6
-rect m6 73.1 40.0 75.1 134.6
-rect m6 71.0 40.0 75.1 42.0
-rect m6 76.8 40.0 78.8 134.6
-rect m6 76.8 40.0 82.6 42.0
+
+# Shield the rows and the columns from each other
+# A TopMetal1 cross on VSS lies between the top plates, tied down to the
+# bottom plate outside the capacitors.
+rect m6 8.6 65.05 145.0 66.75
+rect m6 [expr {$gap - 0.85}] 33.0 [expr {$gap + 0.85}] 130.0
+foreach {x y} [list 20.0 65.9 50.0 65.9 103.6 65.9 133.6 65.9 $gap 50.0 $gap 100.0] {
+    square v5 $x $y 0.31
+}
+
+# Landings
+# Each landing is a TopVia1 array onto a Metal5 pad, a Metal5 rise to just
+# under the hold lines and two Via4 cuts onto the Metal4 tail. The four rise
+# side by side, mirrored about the gap, so each crosses the same straps.
+proc topvias {x y} {
+    rect m5 [expr {$x - 0.85}] [expr {$y - 0.85}] [expr {$x + 0.85}] [expr {$y + 0.85}]
+    rect v5 [expr {$x - 0.75}] [expr {$y - 0.75}] [expr {$x + 0.75}] [expr {$y + 0.75}]
+}
+foreach {net x} $land {
+    if {[string match CM* $net]} {
+        set y0 133.6
+        topvias $x $y0
+        rect m6 [expr {$x - 1.2}] 130.0 [expr {$x + 1.2}] [expr {$y0 + 1.15}]
+    } else {
+        set y0 30.0
+        topvias $x $y0
+        if {$x < $gap} {
+            rect m6 70.8 [expr {$y0 - 1.2}] [expr {$x + 1.1}] [expr {$y0 + 1.2}]
+        } else {
+            rect m6 [expr {$x - 1.1}] [expr {$y0 - 1.2}] 82.8 [expr {$y0 + 1.2}]
+        }
+    }
+    rect m5 [expr {$x - 0.4}] $y0 [expr {$x + 0.4}] [expr {$rise + 0.15}]
+    tap $x $rise
+}
+
+# Shield the landings
+# VSS fingers of the plate run up between and beside the landings on Metal5,
+# and a VSS sheet on Metal4 lies under them, tied to the VSS straps of the
+# phase lines.
+foreach x [list [expr {$gap - 10.0}] [expr {$gap - 4.8}] [expr {$gap + 4.8}] [expr {$gap + 10.0}]] {
+    rect m5 [expr {$x - 0.4}] 132.4 [expr {$x + 0.4}] 150.5
+}
+rect m4 65.9 131.6 85.7 [expr {$rise - 0.42}]
+foreach x {66.4 85.2} {
+    lappend trunks [list VSS $x 131.6 [expr {$rise - 0.42}]]
+}
 
 # Write the layout
 connect
