@@ -30,6 +30,7 @@ proc square {layer x y half} {
 set stripes {}
 set straps {}
 set trunks {}
+set holdnets {CM1 CM2 CN1 CN2}
 
 proc mos {name model w l nf x y nets gate {side top} {vias 100}} {
     global stripes
@@ -59,13 +60,14 @@ proc width {l nf} {
     return [expr {$nf * ($l + 0.38) + 0.3}]
 }
 
-# Place a via stack on a gate bar up to Metal3
+# Place a via stack on a gate bar up to Metal3, two cuts a level along the bar
 proc gatestack {net x y} {
-    square m1 $x $y 0.15
-    square v1 $x $y 0.1
-    rect m2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
-    square v2 $x $y 0.1
-    strap $net $y [expr {$x - 0.25}] [expr {$x + 0.25}]
+    rect m1 [expr {$x - 0.36}] [expr {$y - 0.15}] [expr {$x + 0.36}] [expr {$y + 0.15}]
+    rect m2 [expr {$x - 0.36}] [expr {$y - 0.15}] [expr {$x + 0.36}] [expr {$y + 0.15}]
+    foreach cut {v1 v2} {
+        rect $cut [expr {$x - 0.31}] [expr {$y - 0.1}] [expr {$x + 0.31}] [expr {$y + 0.1}]
+    }
+    strap $net $y [expr {$x - 0.36}] [expr {$x + 0.36}]
 }
 
 # Metal3 strap along a row
@@ -83,8 +85,9 @@ proc trunk {net x y1 y2} {
 }
 
 # Drop the vias where a strap meets a stripe or a trunk of its own net
+# A hold net takes two Via3 cuts along its strap.
 proc connect {} {
-    global stripes straps trunks
+    global stripes straps trunks holdnets
     foreach strap $straps {
         lassign $strap net y x1 x2
         foreach stripe $stripes {
@@ -96,7 +99,12 @@ proc connect {} {
         foreach trunk $trunks {
             lassign $trunk other tx y1 y2
             if {$other eq $net && $tx - 0.15 >= $x1 && $tx + 0.15 <= $x2 && $y >= $y1 + 0.15 && $y <= $y2 - 0.15} {
-                square v3 $tx $y 0.1
+                if {$net in $holdnets} {
+                    rect m4 [expr {$tx - 0.36}] [expr {$y - 0.15}] [expr {$tx + 0.36}] [expr {$y + 0.15}]
+                    rect v3 [expr {$tx - 0.31}] [expr {$y - 0.1}] [expr {$tx + 0.31}] [expr {$y + 0.1}]
+                } else {
+                    square v3 $tx $y 0.1
+                }
             }
         }
     }
@@ -295,6 +303,9 @@ proc amplifier {p ox oy size map} {
     set auxny [expr {$y - $ha - 0.22}]
     set ytop [expr {$y + $ha + 0.6}]
 
+    # Shield the aux gate strap from the input gate strap above it
+    strap VDD [expr {$ytop + 0.3}] [expr {$X + 0.15}] [expr {$X + $total - 0.15}]
+
     set hi [expr {$in_w / 4.0}]
     set wi [width $in_l 2]
     set ix [expr {$X + 44 - 2.5 * ($wi + 1.2)}]
@@ -400,6 +411,12 @@ proc passgate {name x y a b ck ckb exit} {
     rect m2 [expr {$c2 - 0.525}] [expr {$y + 4.15}] [expr {$c2 + 0.525}] [expr {$y + 4.45}]
     rect m2 [expr {$c1 + 0.275}] [expr {$yn - 0.3}] [expr {$c1 + 0.525}] [expr {$yn + 0.3}]
     rect m1 [expr {$c1 + 0.39}] [expr {$yp - 0.105}] [expr {$c2 - 0.39}] [expr {$yp + 0.105}]
+
+    # Add a second Via1 to the NMOS side A stripe, beside the device
+    # The stripe is too short for two cuts, and side A has no other path to it.
+    rect m1 [expr {$x + 0.02}] [expr {$yn - 0.15}] [expr {$c1 - 0.5}] [expr {$yn + 0.15}]
+    rect m2 [expr {$x + 0.02}] [expr {$yn - 0.15}] [expr {$c1 - 0.4}] [expr {$yn + 0.15}]
+    square v1 [expr {$x + 0.175}] $yn 0.1
     # Two cuts a level, one above the other on the rail
     foreach px [list [expr {$c1 - 0.4}] [expr {$c2 + 0.4}]] {
         set py [expr {$y + 9.9}]
@@ -630,6 +647,9 @@ foreach {net y taps} $holds {
     }
 }
 rect m5 61.5 153.05 130.5 153.45
+
+# Shield the S8 wire of CN1 from the S1 wire of INP beside it
+trunk VSS [expr {([lindex $ends(s8) 1] + [lindex $ends(s1) 0]) / 2}] [expr {$level(VSS) - 0.3}] [expr {$ypin - 0.4}]
 foreach x [list 62.0 [dict get $pm VSS]] {
     tap $x 153.25
 }
