@@ -565,8 +565,8 @@ set lines {
     VBP 148.8 0 126.86
     VCP 149.6 0 86.49
     VCN 150.4 0 101.01
-    MOUT 151.2 0 16.82
-    VDD 152.0 0 82.86
+    VDD 151.2 0 82.86
+    MOUT 152.0 0 16.82
     VSS 152.8 0 149.9
 }
 foreach {net y x1 x2} $lines {
@@ -596,7 +596,7 @@ foreach {name net side} {s4 VAZ 0 s6 VAZ 0 s1 INP 0 s2 INN 0 s1 NP 1 s2 NP 1} {
     set x [expr {$side ? $xb : $xa}]
     trunk $net $x [expr {$level($net) - 0.3}] [expr {$ypin + 0.2}]
 }
-trunk VSS 62.0 128.0 [expr {$ysw + 0.6}]
+trunk VSS 62.0 131.6 [expr {$ysw + 0.6}]
 trunk VDD 62.8 [expr {$level(VDD) - 0.3}] [expr {$ysw + 9.0}]
 
 # Null output
@@ -647,6 +647,11 @@ foreach {net y taps} $holds {
     }
 }
 rect m5 61.5 153.05 130.5 153.45
+
+# Shield the hold lines from the switch gate wires below them
+# A VSS sheet on Metal3 fills the band under the lines and takes in the VSS strap.
+rect m3 50.0 151.6 131.0 154.9
+lappend straps [list VSS 153.25 50.0 131.0]
 
 # Shield the S8 wire of CN1 from the S1 wire of INP beside it
 trunk VSS [expr {([lindex $ends(s8) 1] + [lindex $ends(s1) 0]) / 2}] [expr {$level(VSS) - 0.3}] [expr {$ypin - 0.4}]
