@@ -623,14 +623,15 @@ foreach x $shields {
 # Each hold node is one Metal5 line with Metal4 wires from its switches, its
 # amplifier's aux input and its capacitor landing. The lines run over the
 # supply straps, not over the switches, whose gate wiring they would pick up.
-# A VSS line runs between the Cm and Cn lines.
+# VSS lines run between the Cm and Cn lines and outside them, so the two
+# lines of each pair see the same neighbours.
 set land {CM1 69.8 CN1 74.35 CN2 79.25 CM2 83.8}
 set rise 151.0
 set holds [list \
-    CM1 151.65 [list [dict get $land CM1] [dict get $pm AUXN] [lindex $ends(s7) 1] [lindex $ends(s5) 1]] \
-    CM2 152.45 [list [dict get $pm AUXP] [lindex $ends(s7) 0] [lindex $ends(s6) 1] [dict get $land CM2]] \
-    CN1 154.05 [list [dict get $land CN1] [lindex $ends(s3) 1] [lindex $ends(s8) 1] [dict get $pn AUXN]] \
-    CN2 154.85 [list [dict get $land CN2] [lindex $ends(s4) 1] [lindex $ends(s8) 0] [dict get $pn AUXP]]]
+    CM1 152.45 [list [dict get $land CM1] [dict get $pm AUXN] [lindex $ends(s7) 1] [lindex $ends(s5) 1]] \
+    CM2 153.25 [list [dict get $pm AUXP] [lindex $ends(s7) 0] [lindex $ends(s6) 1] [dict get $land CM2]] \
+    CN1 154.85 [list [dict get $land CN1] [lindex $ends(s3) 1] [lindex $ends(s8) 1] [dict get $pn AUXN]] \
+    CN2 155.65 [list [dict get $land CN2] [lindex $ends(s4) 1] [lindex $ends(s8) 0] [dict get $pn AUXP]]]
 
 # Shift the S5 tap off the null amplifier's VCN trunk
 set shifts [dict create [lindex $ends(s5) 1] -0.26]
@@ -646,18 +647,23 @@ foreach {net y taps} $holds {
         }
     }
 }
-rect m5 61.5 153.05 130.5 153.45
 
 # Shield the hold lines from the switch gate wires below them
-# A VSS sheet on Metal3 fills the band under the lines and takes in the VSS strap.
-rect m3 50.0 151.6 131.0 154.9
+# A VSS sheet on Metal3 fills the band under the lines and takes in the VSS
+# strap. Each VSS line is tied to it at both ends.
+rect m3 50.0 151.6 131.0 157.3
 lappend straps [list VSS 153.25 50.0 131.0]
+foreach y {151.65 154.05 156.45} {
+    rect m5 50.0 [expr {$y - 0.2}] 131.0 [expr {$y + 0.2}]
+    foreach x {56.0 121.0} {
+        tap $x $y
+        rect m4 [expr {$x - 0.41}] $y [expr {$x + 0.41}] [expr {$y + 0.6}]
+        rect v3 [expr {$x - 0.31}] [expr {$y + 0.3}] [expr {$x + 0.31}] [expr {$y + 0.5}]
+    }
+}
 
 # Shield the S8 wire of CN1 from the S1 wire of INP beside it
 trunk VSS [expr {([lindex $ends(s8) 1] + [lindex $ends(s1) 0]) / 2}] [expr {$level(VSS) - 0.3}] [expr {$ypin - 0.4}]
-foreach x [list 62.0 [dict get $pm VSS]] {
-    tap $x 153.25
-}
 
 # Hold capacitors
 # The four share one Metal5 bottom plate on VSS. Cm1 and Cm2 form the top
