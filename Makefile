@@ -11,10 +11,10 @@ PYTHON_EXE ?= python3
 CELLS := ducaz_bias ducaz_ota_main ducaz_ota_null ducaz_output_stage ducaz_switch ducaz_phase_driver ducaz_gain_network
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all views netlists layout png schematics transfer test records crossings redraw-check datasheet clean
+.PHONY: all views netlists layout network-layout png schematics transfer test records crossings redraw-check datasheet clean
 all: views transfer
 
-views: netlists sequencer layout
+views: netlists sequencer layout network-layout
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,7 @@ build/xschem/%.spice: xschem/%.sch
 # Check the redrawn leaves once
 # Each leaf's netlist is compared with the one that its schematic wrote at
 # REDRAW_BASE, the last commit before the redraw. Nets may be renamed one for one.
+# The gain network has been resized since, so it differs there by design.
 REDRAW_BASE ?= dc35080
 REDRAW_DIR := build/redraw
 
@@ -57,11 +58,28 @@ build/layout/ducaz_core.gds: layout/ducaz_core.tcl
 	@grep "^ducaz_core:" $(@D)/ducaz_core.log || true
 	@test -f $@ || { echo "no layout written; see $(@D)/ducaz_core.log"; exit 1; }
 
-# Picture of the core for the documents
-png: doc/ducaz_core_layout.png
+# Draw the gain network
+# Magic leaves EXTBlock off its rppd units, so a KLayout step adds it to the
+# GDS that is signed off. Both outputs are removed first, as for the core.
+network-layout: build/layout/ducaz_gain_network.gds
+
+build/layout/ducaz_gain_network.gds: layout/ducaz_gain_network.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	@rm -f $@ $(@D)/ducaz_gain_network_magic.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/ducaz_gain_network.log 2>&1
+	@grep "^ducaz_gain_network: .* tracks" $(@D)/ducaz_gain_network.log || true
+	@test -f $(@D)/ducaz_gain_network_magic.gds || { echo "no layout written; see $(@D)/ducaz_gain_network.log"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(@D)/ducaz_gain_network_magic.gds $@
+	@test -f $@ || { echo "no layout written for the gain network"; exit 1; }
+
+# Pictures of the core and the network for the documents
+png: doc/ducaz_core_layout.png doc/ducaz_gain_network_layout.png
 
 doc/ducaz_core_layout.png: build/layout/ducaz_core.gds layout/snapshot.py
 	$(PYTHON_EXE) layout/snapshot.py $< $@
+
+doc/ducaz_gain_network_layout.png: build/layout/ducaz_gain_network.gds layout/snapshot.py
+	$(PYTHON_EXE) layout/snapshot.py $< $@ 900
 
 # Draw the leaf schematics for the datasheet
 # xschem writes a PNG only through an X display, so it runs under xvfb-run and
@@ -100,6 +118,7 @@ test: views
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/ducaz.toml
 	signoff run signoff/ducaz_core.toml
+	signoff run signoff/ducaz_gain_network.toml
 
 # Recorded runs outside CI
 records: views

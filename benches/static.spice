@@ -31,10 +31,7 @@ xnet sensp sensn ref inp inn out 0 ducaz_gain_network
 cload out 0 5p
 
 * estimated wire loads, as in the macro
-xwinp inp 0 cparasitic C=20f
-xwinn inn 0 cparasitic C=20f
 xwmout mout 0 cparasitic C=10f
-xwout out 0 cparasitic C=30f
 xwvaz vaz 0 cparasitic C=50f
 
 * Tie the open hold capacitors to VAZ through 1 GOhm, noiseless, so that the

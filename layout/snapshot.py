@@ -32,4 +32,6 @@ def main(gds, png, width=560):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    if len(sys.argv) not in (3, 4):
+        sys.exit("usage: snapshot.py GDS PNG [WIDTH]")
+    main(sys.argv[1], sys.argv[2], *(int(value) for value in sys.argv[3:]))

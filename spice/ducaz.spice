@@ -16,10 +16,8 @@ xout VDD VSS MOUT OUT VBP ENB ducaz_output_stage
 xnet SENSP SENSN REF INP INN OUT VSS ducaz_gain_network
 
 * estimated wire loads
-xwinp INP VSS cparasitic C=20f
-xwinn INN VSS cparasitic C=20f
+* The drawn gain network carries its own on INP, INN and OUT.
 xwmout MOUT VSS cparasitic C=10f
-xwout OUT VSS cparasitic C=30f
 xwvaz VAZ VSS cparasitic C=50f
 
 * sequencer

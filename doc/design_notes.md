@@ -38,6 +38,34 @@ Each note gives a failure met while the macro was built and its corners closed, 
 
 **Null output rails in reset.** In reset S3 and S5 were both open, so the null output sat at VDD until the first phi1 and then dumped about 8 fF times 2.2 V onto Cn1. The sequencer now holds phi1 through the reset period as well, so S3 ties the null output to Cn1, which S8 and S4 hold at VAZ. The wake bench prints the largest distance of the null output from VAZ from 2 us after release to the end of the first phases: 141.7 mV at tt and 178.7 mV at fast, set by the first phases rather than by reset (`wake`, schematic, before the trtol change).
 
+## Gain network
+
+**Ratio error set by R1 and R3.** With R1 and R3 at 4 units each against 20 units for R2 and R4, R1 and R3 carried 83% of the ratio error's variance, and one network draw missed the stretch offset row at every corner, because the seeds repeat there. R1 and R3 are now five parallel strings of five units, 25 units each, at the unit of R2 and R4 (rppd, w 4 um, l 154 um, about 9.9 kOhm at tt).
+
+The kit's rppd mismatch library gives a sheet sigma of 1.5% um and width and length sigmas of 0.01 um, which is 0.064% a unit. The offset at the pins is (V(REF) - V(SENSN)) / 21 times (dR1/R1 - dR2/R2 + dR4/R4 - dR3/R3), so at SENSN = 0 each resistor of N units adds 0.5 V / 21 times 0.064% over the root of N to the sigma. The variances split as follows.
+
+| Arrangement | R1 and R3 share | R2 and R4 share | Sigma at SENSN = 0 |
+|---|---|---|---|
+| R1, R3 of 4 units, R2, R4 of 20 | 83% | 17% | 11.8 uV |
+| R1, R3 of 25 units, R2, R4 of 20 | 44% | 56% | 6.5 uV |
+
+The drawn network's own row (`network_offset`, extracted C only, ten fixed-seed samples at each corner, `signoff run signoff/ducaz_gain_network.toml`) reads at most 12.6 uV (sample 6), and the root mean square of the ten samples is 6.5 uV, as computed. The figures repeat within 0.01 uV over the corners, because the network draws first when it runs alone and rppd matching barely moves with the corner.
+
+**Wiring in series with R1 and R3.** The extraction is C only, so the network's wiring resistance is matched by drawing. Each ohm in series with R1 or R3 alone moves the offset by about 2.4 uV at SENSN = 0. The layout is its own image under a half turn about the array's centre, which maps R1 onto R3, R2 onto R4, SENSN onto SENSP, INN onto INP and OUT onto REF, so every feed has an exact copy on its partner. The counts below are read off the GDS with the kit's figures from its technology LEF (Metal1 0.135 Ohm a square, Metal2 and Metal3 0.103, Via1 and Via2 20 Ohm a cut, contacts 22 Ohm).
+
+| Feed | Metal3 riser | Via2 cuts | Metal2 bus, squares weighted by current | Via1 cuts a head | Series resistance |
+|---|---|---|---|---|---|
+| SENSP into R3 | 22.8 squares | 9 | 2.5 | 30 | about 5.0 Ohm |
+| SENSN into R1 | 22.8 squares | 9 | 2.5 | 30 | about 5.0 Ohm |
+| OUT into R2, REF into R4 | 25.5 squares each | 9 each | none, one head | 30 each | about 5.6 Ohm each |
+
+The differences are zero squares and zero cuts, so the feeds give no offset. The common 5 Ohm adds 0.05% to R1 and R3 alike, which shows as gain error, not offset. INN and INP leave from the dead ends of their junction buses, past the last string, so no string current flows in them or in their riser. Each unit head lands on 11 contacts and 30 Via1 cuts, the same for every unit, and the links of R1 and R3 are all ten columns long. The links of R2 differ in length among themselves, and R4 has the image of each.
+
+**Array.** The units stand in one row of 94 columns at a 5 um pitch: R1 and R3 interleaved in the middle 50, R2 and R4 in ABBA pairs around them, and two dummies at each end, with a row of short dummy bars above and below. Magic writes rppd without the EXTBlock layer, so `layout/extblock.py` adds it over each rppd unit to give the GDS that is signed off. DRC first failed on four Metal1 notches of 0.1 um at the corners of the substrate ring, where each side's Metal1 was drawn 0.05 um inside its tap. The ring's Metal1 now covers each side in full.
+
+**Loop with the drawn network.** The drawn network replaces the estimated 20 fF on INP and INN and 30 fF on OUT in the macro. At tt the worst phase margin over OUT at 0.3, 1.5 and 2.5 V falls from 76.5 to 73.4 deg in phase 1 and from 57.4 to 54.2 deg in phase 2 (`stability`, tt, extracted core and network, against the same bench with the schematic network and the estimated loads). The same deck with the schematic network and no estimated loads reads 76.9 deg in phase 1 at OUT = 0.3 V against 74.6 deg with the drawn one, so the drawn network carries more capacitance than was estimated.
+
+
 ## Sequencer
 
 **Ports reordered.** read_slang moved RST to the second port of the synthesised module. The Makefile reads the RTL with `read_verilog -sv`.
