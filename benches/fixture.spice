@@ -24,6 +24,11 @@ cdecvddd vddd 0 100p
 * kit flops, the phase driver's gate stacks), and Newton then fails from that point.
 .option trtol=1
 
+* Factor with KLU. The drawn network's extraction couples some 280 floating
+* resistor-body nets to one another and to the network's nodes, which Sparse 1.3
+* factors about three times slower.
+.option klu
+
 rsensp sensp_src sensp 10
 rsensn sensn_src sensn 10
 rref ref_src ref 100

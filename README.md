@@ -2,7 +2,7 @@
 
 Ducaz is an auto-zero sense amplifier hard macro on IHP SG13G2. It senses the low-side laser-bias shunt of an optical transceiver at a gain of 20 for the monitor ADC, beside the SerDes digital rails, and holds its residual offset without trim. A nested continuous-time auto-zero opamp sits inside a four-resistor rppd difference network, so OUT = REF + 20 (SENSP - SENSN) with REF = 0.5 V. The main amplifier amplifies without interruption, while a null amplifier measures the main amplifier's offset every clock period and cancels it through the main amplifier's auxiliary input. The technique follows "A High Precision CMOS Opamp Suitable for ISFET Readout" (Chinese Journal of Semiconductors, 2008), sections 3 and 4, with on-chip cap_cmim hold capacitors and a 250 kHz clock.
 
-Every block is a transistor schematic, the sequencer is synthesised to the kit's standard cells, and every bench runs on the whole macro at the typical, slow and fast corners, with fixed-seed mismatch samples where matching matters. The auto-zero core (both amplifiers, the eight switches and the four hold capacitors) is drawn in Magic and simulated from its extracted capacitance in every macro bench.
+Every block is a transistor schematic, the sequencer is synthesised to the kit's standard cells, and every bench runs on the whole macro at the typical, slow and fast corners, with fixed-seed mismatch samples where matching matters. The auto-zero core (both amplifiers, the eight switches and the four hold capacitors) and the gain network are drawn in Magic and simulated from their extracted capacitance in every macro bench.
 
 ## Block diagram
 
@@ -102,6 +102,10 @@ The core is drawn by `layout/ducaz_core.tcl`, which places the kit's devices and
 
 ![Core layout](doc/ducaz_core_layout.png)
 
+The gain network is drawn by `layout/ducaz_gain_network.tcl`. It measures 481.1 um by 239.1 um. Its 90 rppd units (w 4 um, l 154 um) stand in one row: R1 and R3 interleaved in the middle, R2 and R4 in ABBA pairs around them, two dummies at each end and a row of short dummy bars above and below. The layout is its own image under a half turn about the array's centre, which maps R1 onto R3, R2 onto R4 and each port onto its partner (SENSN onto SENSP, INN onto INP, OUT onto REF), so the feeds and junctions match square for square and cut for cut. INP and INN leave from the dead ends of their junction buses, where no string current flows. The ports are labelled on Metal3, SENSP, INN and OUT at the top edge and their images at the bottom.
+
+![Gain network layout](doc/ducaz_gain_network_layout.png)
+
 The extracted null output node holds 9.36 fF at tt (9.46 fF slow, 9.28 fF fast) against its 10 fF target, 5.79 fF of it wiring. Its largest coupling to a phase net is 0.187 fF to PHI1B, all of it inside the switch cells. These figures come from the extracted netlist of `signoff extract signoff/ducaz_core.toml ducaz_core`, with the node held at VAZ and its admittance read at 1 MHz.
 
 ## Building and testing
@@ -110,10 +114,11 @@ The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Magic, KLayout, Ope
 
 | Command | What it does |
 |---|---|
-| `make` | netlists every leaf cell, synthesises the sequencer to its transistor and d_cosim netlists, draws the core, and runs the macro's transfer bench at the typical corner |
-| `make test` | runs the unit tests and the whole sign-off of both configurations, `signoff run signoff/ducaz.toml` and `signoff run signoff/ducaz_core.toml`, as CI does |
+| `make` | netlists every leaf cell, synthesises the sequencer to its transistor and d_cosim netlists, draws the core and the gain network, and runs the macro's transfer bench at the typical corner |
+| `make test` | runs the unit tests and the whole sign-off of the three configurations, `signoff run signoff/ducaz.toml`, `signoff run signoff/ducaz_core.toml` and `signoff run signoff/ducaz_gain_network.toml`, as CI does |
 | `make layout` | draws the auto-zero core with Magic from `layout/ducaz_core.tcl` into `build/layout/ducaz_core.gds` (also part of `make`) |
-| `make png` | renders the layout picture `doc/ducaz_core_layout.png` from the GDS |
+| `make network-layout` | draws the gain network with Magic from `layout/ducaz_gain_network.tcl` and adds the rppd units' EXTBlock layer with KLayout, into `build/layout/ducaz_gain_network.gds` (also part of `make`) |
+| `make png` | renders the layout pictures `doc/ducaz_core_layout.png` and `doc/ducaz_gain_network_layout.png` from the GDS |
 | `make records` | runs the recorded cases that no row holds (forced hold capacitors, late VDD, VDD dropout, VDDD absent, the mismatch draws of both sequencer netlists, the 50 uV readback, the model with 20 fF added on the null output) |
 | `make crossings` | runs every block bench at tt, slow, fast and the five crossings of the supply, temperature and passive ranges, with each corner's figures in `build/records/crossings/CORNER/spec/table.md` |
 | `make datasheet` | runs the held-phase supply rejection and noise sweeps at tt and redraws the datasheet curves in `doc/` from them and from the last sign-off run in `build/signoff/ducaz` (needs matplotlib) |
@@ -127,11 +132,11 @@ The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Magic, KLayout, Ope
 |---|---|
 | `xschem/` | leaf cells, one xschem schematic each |
 | `spice/` | `ducaz_core` (both amplifiers, switches, hold capacitors), `ducaz` (the macro) and the sequencer's d_cosim wrapper |
-| `layout/` | the Magic Tcl script that draws `ducaz_core`, and the script that renders its picture |
+| `layout/` | the Magic Tcl scripts that draw `ducaz_core` and `ducaz_gain_network`, the EXTBlock step of the network, the report of the core's hold nets, and the script that renders the pictures |
 | `rtl/` | the sequencer in SystemVerilog and its synthesis rules |
 | `flow/` | the sequencer's OpenROAD flow: its ORFS configuration, constraints and report script |
 | `tb/` | Icarus benches of the sequencer and its d_cosim top |
 | `benches/` | ngspice benches of the macro, `benches/blocks/` of single blocks, `benches/model/` of the model bench, `benches/records/` of the recorded cases, the datasheet sweeps and the crossings configuration |
 | `ducaz/` | waveform measurements (offset, settling, tone) and the residual offset and noise model, product code with tests in `tests/` |
-| `signoff/` | the two sign-off configurations (the macro, kind models, and the drawn core, kind analog), the locked limits and the open items |
+| `signoff/` | the three sign-off configurations (the macro, kind models, and the drawn core and the drawn gain network, kind analog), the locked limits and the open items |
 | `doc/` | the datasheet with its curves and the script that draws them, design notes and the design review |

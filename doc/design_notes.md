@@ -38,6 +38,45 @@ Each note gives a failure met while the macro was built and its corners closed, 
 
 **Null output rails in reset.** In reset S3 and S5 were both open, so the null output sat at VDD until the first phi1 and then dumped about 8 fF times 2.2 V onto Cn1. The sequencer now holds phi1 through the reset period as well, so S3 ties the null output to Cn1, which S8 and S4 hold at VAZ. The wake bench prints the largest distance of the null output from VAZ from 2 us after release to the end of the first phases: 141.7 mV at tt and 178.7 mV at fast, set by the first phases rather than by reset (`wake`, schematic, before the trtol change).
 
+## Core layout
+
+**Hold paths on single cuts.** Every hold node and the capacitors' shared bottom plate hung on single via cuts: one Via4 tied the 24 pF plate to VSS, and each capacitor landing was one Via4 and one TopVia1. Every hold-path stack now has two cuts or more, the landings rise on Metal5 with cut arrays in their pads, and the plate is tied to VSS along its edge. The cuts of each hold net were counted in the GDS with `layout/holdnets.py`, which groups cuts closer than 0.5 um into one stack.
+
+| Hold net | Via1 | Via2 | Via3 | Via4 | TopVia1 | Stacks of one cut, before | After |
+|---|---|---|---|---|---|---|---|
+| CM1 | 20 | 8 | 6 | 10 | 4 | 25 | 10 |
+| CM2 | 17 | 8 | 6 | 10 | 4 | 21 | 5 |
+| CN1 | 20 | 8 | 6 | 10 | 4 | 23 | 10 |
+| CN2 | 17 | 8 | 6 | 10 | 4 | 19 | 5 |
+
+The plate's tie now has 313 Via4 cuts within 2 um of the array, against one before. Each stack of one cut that is left is the Via1 of one source or drain stripe of a switch or of its dummy, 0.3 or 0.6 um wide, which has no room for a second cut. Those stripes are joined on both Metal1 and Metal2 to a neighbouring stripe 0.78 to 0.97 um away that has a cut of its own, so one open cut leaves no hold path open, though it can drop a dummy's stripe.
+
+**Landings over the phase lines.** The four landings rose on Metal4 straight over the ten Metal3 phase lines, so CM2 saw phase lines that drive no switch on it. The landings now rise on Metal5 over a VSS sheet on Metal3 that fills the band under them and crosses the same straps for all four. VSS lines on Metal5 run between and beside the Cm and Cn hold lines, tied to the sheet at both ends. The null aux pair is now two units a side in common centroid, and the main fold sinks are ABBA over BAAB.
+
+The coupling of each hold net, in aF, from `signoff extract signoff/ducaz_core.toml ducaz_core` read by `layout/holdnets.py`, before (commit 19b75b2) and after the repair:
+
+| Net | CM1 before | CM1 after | CM2 before | CM2 after | CN1 before | CN1 after | CN2 before | CN2 after |
+|---|---|---|---|---|---|---|---|---|
+| PHI1 | 105 | 45 | 80 | 32 | 502 | 423 | 94 | 6 |
+| PHI1B | 78 | 34 | 66 | 27 | 802 | 724 | 83 | 8 |
+| PHI2 | 465 | 438 | 63 | 24 | 63 | 4 | 81 | 0 |
+| PHI2B | 778 | 716 | 54 | 4 | 61 | 7 | 68 | 0 |
+| PHI1R | 57 | 0 | 53 | 3 | 58 | 6 | 500 | 422 |
+| PHI1RB | 57 | 0 | 53 | 3 | 51 | 2 | 803 | 723 |
+| PHI2R | 45 | 0 | 520 | 423 | 47 | 0 | 82 | 16 |
+| PHI2RB | 45 | 0 | 817 | 725 | 46 | 0 | 78 | 18 |
+| RST | 513 | 425 | 161 | 97 | 498 | 416 | 160 | 95 |
+| RSTB | 825 | 724 | 212 | 144 | 800 | 723 | 204 | 143 |
+| INP | 192 | 102 | 774 | 334 | 486 | 182 | 99 | 41 |
+| INN | 172 | 82 | 189 | 150 | 165 | 146 | 570 | 320 |
+| VAZ | 164 | 163 | 876 | 771 | 95 | 89 | 754 | 711 |
+| CM1 | | | 13335 | 13249 | 7644 | 502 | 109 | 87 |
+| CM2 | 13335 | 13249 | | | 4632 | 103 | 5401 | 497 |
+| CN1 | 7644 | 502 | 4632 | 103 | | | 21245 | 13030 |
+| CN2 | 109 | 87 | 5401 | 497 | 21245 | 13030 | | |
+
+What each hold net still sees of a phase net is now the gate overlap of the switches on it (S3 for CN1, S4 for CN2, S5 for CM1, S6 for CM2, S7 and S8 for RST). The coupling of CM2 and CN2 to VAZ is the source and drain of S6 and S4 themselves, which join them to VAZ. The pair coupling of 13 fF within the Cm and the Cn pair is the two top plates' edges side by side, the same for both pairs, and the coupling across the pairs fell from 4.6 to 7.6 fF to at most 0.5 fF. INP still sees CM2 three times more than CM1 (0.33 against 0.10 fF), down from 0.77 against 0.19 fF. DRC and LVS of the core pass (`signoff run signoff/ducaz_core.toml --only drc,lvs,pex`).
+
 ## Gain network
 
 **Ratio error set by R1 and R3.** With R1 and R3 at 4 units each against 20 units for R2 and R4, R1 and R3 carried 83% of the ratio error's variance, and one network draw missed the stretch offset row at every corner, because the seeds repeat there. R1 and R3 are now five parallel strings of five units, 25 units each, at the unit of R2 and R4 (rppd, w 4 um, l 154 um, about 9.9 kOhm at tt).
@@ -205,6 +244,8 @@ None of them is worth its risk, so the decks keep their settings. The one cut ma
 The model bench costs about 850 s of CPU at tt (four minutes of wall time, its five ngspice runs side by side), and its fault reruns it once.
 
 The core's own bench (`core_offset`) and the injection bench share the core's loop with bench phases (`benches/core_loop.spice`), and each deck sets when reset ends and when the phases start. The core bench gives the same figures as before the split (2.3532 and 2.5665 uV at tt, no mismatch) and so does the model bench.
+
+**The drawn network's extraction under Sparse 1.3.** With the drawn network in the macro, an offset sample at tt took about 18 minutes against 5.1 minutes with the network's schematic, and one held phase of the stability bench took 50 s against 15 s. Magic extracts the body of every rppd unit, dummies included, as a net of its own (282 nets with no device on them), coupled to its neighbours, to the network's nodes and to VSS by 1335 capacitors in all. Without those capacitors the deck ran as fast as with the schematic, and without the 192 dummies it did not. Sparse 1.3 factors the coupled block far more slowly than KLU does. With `.option klu` in the macro fixture and in the held-phase loop deck, the offset sample at tt takes 376 s of CPU and the stability phase 15.8 s. KLU and Sparse give the same figures: -5.5042 against -5.5037 uV in the first window and -5.026 against -5.133 uV in the second, and 74.5826 deg of phase margin in both (`offset` and `stability`, tt, no mismatch, extracted core and network, rerun by hand from the sign-off's run folders). The schematic network alone, under Sparse, gave -5.669 and -5.190 uV.
 
 ## Recorded cases
 
