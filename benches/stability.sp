@@ -5,6 +5,10 @@
 ibreak 0 out dc 0 ac 0
 
 .option method=gear
+
+* Factor with KLU, as the macro benches do. The noise deck keeps Sparse 1.3,
+* because ngspice runs no noise analysis under KLU.
+.option klu
 .save v(out) v(stage) i(vbreak)
 .control
 set num_threads=1

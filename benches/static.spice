@@ -3,9 +3,6 @@
 .include ../spice/ducaz_core.spice
 .param phase=1
 
-* Factor with KLU, as the macro benches do
-.option klu
-
 * supplies and held phases
 vvdd vdd 0 {vdd}
 ven en 0 {vdd}

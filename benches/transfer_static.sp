@@ -12,6 +12,10 @@ rholdcn1 xcore.cn1 vaz {topen2}
 rholdcn2 xcore.cn2 vaz {topen2}
 
 .option reltol=1e-6 abstol=1e-14 vntol=1e-9
+
+* Factor with KLU, as the macro benches do. The noise deck keeps Sparse 1.3,
+* because ngspice runs no noise analysis under KLU.
+.option klu
 .control
 set num_threads=1
 let x = vector(4)
