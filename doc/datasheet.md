@@ -128,7 +128,7 @@ The input noise spectrum is a .noise estimate of each held phase. It counts the 
 
 ## Layout
 
-The auto-zero core (both amplifiers, the eight switches and the four hold capacitors) is drawn, and it measures 152.6 um by 269.0 um (41,049 um2). The bias, phase driver, output stage, gain network and sequencer are not drawn yet, so the macro's outline and its pin positions at the macro edge are not fixed. The sequencer alone places and routes on a 94.9 um square die in the kit's stock OpenROAD flow, with 51 cells.
+The auto-zero core (both amplifiers, the eight switches and the four hold capacitors) is drawn, and it measures 152.6 um by 269.0 um (41,049 um2). The gain network is drawn too. The bias, phase driver, output stage and sequencer are not drawn yet, so the macro's outline and its pin positions at the macro edge are not fixed. The sequencer alone places and routes on a 94.9 um square die in the kit's stock OpenROAD flow, with 51 cells.
 
 ![Core layout](ducaz_core_layout.png)
 
@@ -146,6 +146,18 @@ The core's ports are labelled on Metal3 at its left and right edges, with the or
 | VAZ, INN, INP | right | 145.6, 146.4, 147.2 |
 
 The hold capacitors form a 2 by 2 array at the bottom, with no phase line over them, and the amplifiers sit on top, each primary pair a common-centroid cross-quad with end dummies inside its own guard rings. The null output runs on Metal4, which no phase line uses. Its extracted capacitance is 9.36 fF at tt against a 10 fF target, and its largest coupling to a phase net is 0.19 fF (PHI1B).
+
+The gain network measures 481.1 um by 239.1 um. Its 90 rppd units (w 4 um, l 154 um) stand in one row, R1 and R3 interleaved in the middle and R2 and R4 in ABBA pairs around them, with two dummies at each end and a row of short dummy bars above and below. The drawing is its own image under a half turn, so every feed and junction of a resistor has an exact copy on its partner, and INP and INN leave from points where no string current flows.
+
+![Gain network layout](ducaz_gain_network_layout.png)
+
+The network's ports are labelled on Metal3 at its top and bottom edges, and VSS on Metal1 on its substrate ring, with the origin at the lower left corner.
+
+| Port | Edge | Distance from the left edge (um) |
+|---|---|---|
+| OUT, INN, SENSP | top | 98.0, 313.0, 343.0 |
+| SENSN, INP, REF | bottom | 138.0, 168.0, 383.0 |
+| VSS | left | at a height of 119.6 |
 
 ## Schematics
 
