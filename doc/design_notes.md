@@ -156,6 +156,14 @@ The sequencer gate bench also needs the 100 pF VDDD decoupling of the macro fixt
 
 **Forced wake-up record out of range.** The first cut's forced-capacitor wake-up deck drove SENSP at 0.1 V against SENSN at 0.3 V, 200 mV below the input range, so OUT sat at 4 mV against ground and the record measured nothing. It now drives 100 mV at the top common mode, the full-scale output of 2.5 V.
 
+**Worst window by sign.** The offset extractor's tests passed with `min(offsets)` in place of the worst by magnitude, because the negative window was the worse one in every case, and the shift test passed with before and after swapped. The worst-of cases now come in mirrored pairs, each in both orders, with the worse window positive in one pair and negative in the other, and the shift test checks the sign of each window's offset. Each of these mutations of `ducaz/measure.py`, made on a copy, fails the tests (`python3 -m pytest -q tests/test_measure.py`):
+
+| Mutation | Tests that fail |
+|---|---|
+| `min(offsets)` in place of `max(offsets, key=abs)` | 4 of 31: `test_worse_window_picked_in_both_orders` with (-20, +45) and (+45, -20) uV, `test_command_prints_magnitude_of_worse_window` with (-10, +30) and (+30, -10) uV |
+| `max(offsets)` in place of `max(offsets, key=abs)` | 4 of 31: the same two tests with the signs reversed |
+| before and after swapped in the shift command | 1 of 31: `test_shift_between_windows` |
+
 ## Schematics
 
 Every leaf is drawn with its devices in their topology and joined by wires, with labels only at ports, on the bias lines and on the nets that run between the phase driver's rows. The redraw kept every device's name, parameters and order, so the mismatch draws did not move. `make redraw-check` compared each redrawn leaf's netlist with the one written before the redraw (commit dc35080), with nets renamed one for one, and all seven printed "same devices, sizes and nets". The Miller capacitor fault was rewritten against the redrawn output stage, with the same change. `make schematics` renders the pictures in `doc/` under xvfb-run and needs ImageMagick. Note that the kit's rppd and cap_cmim symbols print their value expressions unevaluated, so each resistor carries a long text line.
