@@ -253,6 +253,15 @@ The model bench costs about 850 s of CPU at tt (four minutes of wall time, its f
 
 The core's own bench (`core_offset`) and the injection bench share the core's loop with bench phases (`benches/core_loop.spice`), and each deck sets when reset ends and when the phases start. The core bench gives the same figures as before the split (2.3532 and 2.5665 uV at tt, no mismatch) and so does the model bench.
 
+**Offset sample settling.** The offset deck moved the common mode from 74 to 79 us and averaged its second window from 104 to 124 us. The move now takes 1 us, from 72 to 73 us, and the second window runs from 98 to 118 us, so a sample is 6 us shorter. The averages of each clock period of two slow samples, the slowest to settle, show how far each window lies from its settled value (`offset`, slow, two samples, extracted core, before the network was drawn, read period by period from the run folders' waveforms).
+
+| Sample | Periods from 52 to 72 us (uV) | Periods from 98 to 118 us (uV) | Window error, first and second |
+|---|---|---|---|
+| slow 1 | -2.69 -3.12 -3.30 -3.36 -3.39 | -4.01 -4.37 -4.51 -4.57 -4.60 | about 0.25 and 0.22 uV |
+| slow 2 | -23.93 -24.47 -24.70 -24.79 -24.83 | -11.18 -11.59 -11.77 -11.84 -11.87 | about 0.33 and 0.24 uV |
+
+Each window still reads a little less than the settled magnitude, by 0.35 uV at most. The first window had the same start before the cut.
+
 **The drawn network's extraction under Sparse 1.3.** With the drawn network in the macro, an offset sample at tt took about 18 minutes against 5.1 minutes with the network's schematic, and one held phase of the stability bench took 50 s against 15 s. Magic extracts the body of every rppd unit, dummies included, as a net of its own (282 nets with no device on them), coupled to its neighbours, to the network's nodes and to VSS by 1335 capacitors in all. Without those capacitors the deck ran as fast as with the schematic, and without the 192 dummies it did not. Sparse 1.3 factors the coupled block far more slowly than KLU does. With `.option klu` in the macro fixture and in the stability and static transfer decks, the offset sample at tt takes 376 s of CPU and the stability phase 15.8 s. KLU and Sparse give the same figures: -5.5042 against -5.5037 uV in the first window and -5.026 against -5.133 uV in the second, and 74.5826 deg of phase margin in both (`offset` and `stability`, tt, no mismatch, extracted core and network, rerun by hand from the sign-off's run folders). The schematic network alone, under Sparse, gave -5.669 and -5.190 uV. The noise deck keeps Sparse 1.3, because ngspice stops a noise analysis under KLU ("Noise simulation is not (yet) supported with 'option KLU'", `noise`, tt).
 
 ## Recorded cases
