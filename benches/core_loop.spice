@@ -1,53 +1,25 @@
-* Ducaz core in its gain-20 loop with bench phases
+* Ducaz core in its gain-20 loop with the phase driver
 
-* Skew the lines as the phase driver does at tt. Each B line leads its phase
-* and the R and RB lines lag it, so S4 and S6 open about 1 ns after S3 and S5.
-.param lead=0.6n lag=0.6n lagb=1.1n
+* Drive the phase driver's VDDD side as the sequencer does. RST_L and PHI1_L are
+* held until release and start, then PHI1_L falls with the clock and PHI2_L rises
+* seqgap later. The sequencer waits for the other phase's feedback, which follows
+* the clock by the driver's fall (2.7 ns at tt) and its feedback (0.2 ns) and a gate.
+* The decks set release, start and vddd.
+.param seqgap=4n
+.param low1={period/2 + seqgap - edge} high2={period/2 - seqgap - edge}
+vphi1_l phi1_l_src 0 pulse({vddd} 0 {start + period/2} {edge} {edge} {low1} {period})
+vphi2_l phi2_l_src 0 pulse(0 {vddd} {start + period/2 + seqgap} {edge} {edge} {high2} {period})
+vrst_l rst_l_src 0 pwl(0 {vddd} {release} {vddd} {release + edge} 0)
+vpd pd_src 0 0
+rphi1_l phi1_l_src phi1_l 100
+rphi2_l phi2_l_src phi2_l 100
+rrst_l rst_l_src rst_l 100
+rpd pd_src pd 100
 
-* bias enable
-ven en 0 {vdd}
-venb enb 0 0
-
-* Hold RST until release and start the phases at start, so that every hold node
-* has a DC path until then. The decks set both times.
-.param open1={period/2 - gap - edge/2} low1={period/2 + gap - edge}
-.param close2={period/2 - edge/2} high2={period/2 - gap - edge}
-vphi1 phi1_src 0 pulse({vdd} 0 {start + open1} {edge} {edge} {low1} {period})
-vphi1b phi1b_src 0 pulse(0 {vdd} {start + open1 - lead} {edge} {edge} {low1} {period})
-vphi1r phi1r_src 0 pulse({vdd} 0 {start + open1 + lag} {edge} {edge} {low1} {period})
-vphi1rb phi1rb_src 0 pulse(0 {vdd} {start + open1 + lagb} {edge} {edge} {low1} {period})
-vphi2 phi2_src 0 pulse(0 {vdd} {start + close2} {edge} {edge} {high2} {period})
-vphi2b phi2b_src 0 pulse({vdd} 0 {start + close2 - lead} {edge} {edge} {high2} {period})
-vphi2r phi2r_mid 0 pulse(0 {vdd} {start + close2 + lag} {edge} {edge} {high2} {period})
-vphi2rb phi2rb_mid 0 pulse({vdd} 0 {start + close2 + lagb} {edge} {edge} {high2} {period})
-vrst rst_src 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)
-vrstb rstb_src 0 pwl(0 0 {release} 0 {release + edge} {vdd})
-
-* hold PHI2R with RST, as the driver does
-vphi2r_hold phi2r_src phi2r_mid pwl(0 {vdd} {release + lag} {vdd} {release + lag + edge} 0)
-vphi2rb_hold phi2rb_src phi2rb_mid pwl(0 {-vdd} {release + lagb} {-vdd} {release + lagb + edge} 0)
-
-* drive the phase lines through 100 Ohm into their wire load
-rphi1 phi1_src phi1 100
-rphi1b phi1b_src phi1b 100
-rphi1r phi1r_src phi1r 100
-rphi1rb phi1rb_src phi1rb 100
-rphi2 phi2_src phi2 100
-rphi2b phi2b_src phi2b 100
-rphi2r phi2r_src phi2r 100
-rphi2rb phi2rb_src phi2rb 100
-rrst rst_src rst 100
-rrstb rstb_src rstb 100
-xwphi1 phi1 0 cparasitic C=50f
-xwphi1b phi1b 0 cparasitic C=50f
-xwphi1r phi1r 0 cparasitic C=50f
-xwphi1rb phi1rb 0 cparasitic C=50f
-xwphi2 phi2 0 cparasitic C=50f
-xwphi2b phi2b 0 cparasitic C=50f
-xwphi2r phi2r 0 cparasitic C=50f
-xwphi2rb phi2rb 0 cparasitic C=50f
-xwrst rst 0 cparasitic C=50f
-xwrstb rstb 0 cparasitic C=50f
+* sequencer inputs on the feedback lines
+cphi1_fb phi1_fb 0 5f
+cphi2_fb phi2_fb 0 5f
+cbias_ok_l bias_ok_l 0 5f
 
 * reference and sense inputs through their source impedances
 vref ref_src 0 0.5
@@ -55,9 +27,14 @@ rsensp sensp_src sensp 10
 rsensn sensn_src sensn 10
 rref ref_src ref 100
 
+* Sense the core's input currents with 0 V sources. Over a clock period they
+* carry only the charge that S1 and S2 move between INN and INP.
+vsense_inp inp inp_core 0
+vsense_inn inn inn_core 0
+
 * close the loop around the core as the macro does
 xbias vdd 0 en enb vbp vcp vcn vbn vaz bias_ok ducaz_bias
-xcore vdd 0 inp inn mout vaz vbp vcp vcn vbn phi1 phi1b phi2 phi2b phi1r phi1rb phi2r phi2rb rst rstb ducaz_core
+xcore vdd 0 inp_core inn_core mout vaz vbp vcp vcn vbn phi1 phi1b phi2 phi2b phi1r phi1rb phi2r phi2rb rst rstb ducaz_core
 xout vdd 0 mout out vbp enb ducaz_output_stage
 xnet sensp sensn ref inp inn out 0 ducaz_gain_network
 cload out 0 5p
@@ -67,3 +44,7 @@ xwmout mout 0 cparasitic C=10f
 xwout out 0 cparasitic C=30f
 xwvaz vaz 0 cparasitic C=50f
 
+* Place the driver after the other blocks, so that it takes the last mismatch
+* draws and the core's samples stay those of the bench with ideal phases.
+xdrv vdd vddd 0 pd phi1_l phi2_l rst_l bias_ok phi1 phi1b phi2 phi2b phi1r phi1rb phi2r phi2rb
++ rst rstb en enb phi1_fb phi2_fb bias_ok_l ducaz_phase_driver

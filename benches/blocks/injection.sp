@@ -8,34 +8,46 @@
 .include build/xschem/ducaz_switch.spice
 .include build/xschem/ducaz_output_stage.spice
 .include build/xschem/ducaz_gain_network.spice
+.include build/xschem/ducaz_phase_driver.spice
 .include ../../spice/ducaz_core.spice
-.param vdd=3.3 period=4u gap=8n edge=2n cycles=16 release=1u nout_wire=3f
+.param vdd=3.3 vddd=1.2 period=4u edge=2n cycles=16 release=10u nout_wire=3f
 .csparam nout_wire={nout_wire}
 
 .csparam period={period}
-.csparam gap={gap}
+.csparam seqgap={seqgap}
+.csparam edge={edge}
 .csparam cycles={cycles}
+.csparam release={release}
 .csparam vdd={vdd}
 
 * supplies
 vvdd vdd_src 0 {vdd}
-rvdd vdd_src vdd 1
+vvddd vddd_src 0 {vddd}
+
+* Ramp the loop's supplies from zero over the first microsecond, as the core's
+* offset bench does. With the phase driver in the loop the operating point at
+* full supply fails, and at zero it always converges.
+bvdd vdd_ramp 0 v=v(vdd_src)*min(time/1u, 1)
+bvddd vddd_ramp 0 v=v(vddd_src)*min(time/1u, 1)
+rvdd vdd_ramp vdd 1
+rvddd vddd_ramp vddd 1
 cdecvdd vdd 0 100p
+cdecvddd vddd 0 100p
 
 * hold the sense inputs at 0 V
 vsensp sensp_src 0 0
 vsensn sensn_src 0 0
 
-* Start in phi1 with RST held until release.
-.param start=0
+* Hold phi1 and RST until release, as the sequencer does, then run the phases.
+.param start={release}
 .include ../core_loop.spice
 
 * Copies of both amplifiers with their own bias give gm, alpha and the null
-* output's capacitance at the corner. They follow INN and MOUT through bench
-* buffers, so they load no node of the core.
-xbiascopy vdd_src 0 en enb vbpc vcpc vcnc vbnc vazc bias_okc ducaz_bias
-einn cm_copy 0 inn 0 1
-emout mout_level 0 mout 0 1
+* output's capacitance at the corner. They run on the unramped supply, and their
+* input and output levels are set to the loop's INN and MOUT after the transient.
+xbiascopy vdd_src 0 vdd_src 0 vbpc vcpc vcnc vbnc vazc bias_okc ducaz_bias
+vcmcopy cm_copy 0 dc 0
+vmoutcopy mout_level 0 dc 0
 vnp np_copy cm_copy dc 0 ac 0
 vna na_copy vazc dc 0 ac 0
 xnullcopy vdd_src 0 np_copy cm_copy na_copy vazc nout_copy vbpc vcpc vcnc vbnc ducaz_ota_null
@@ -54,18 +66,172 @@ vmout mout_copy mout_level 0
 vhold hold_copy 0 dc 0 ac 0
 xholdcopy hold_copy 0 cap_cmim w=63.2u l=63.2u m=1
 
+* Add a copy of the gain network with its pins grounded, for the source
+* impedance that the input switches' charge sees at INP and at INN.
+vnetsensp sensp_copy 0 0
+vnetsensn sensn_copy 0 0
+vnetref ref_copy 0 0
+vnetout out_copy 0 0
+iznetp 0 inp_copy dc 0 ac 0
+iznetn 0 inn_copy dc 0 ac 0
+xnetcopy sensp_copy sensn_copy ref_copy inp_copy inn_copy out_copy 0 ducaz_gain_network
+
 .option method=gear reltol=1e-5
 .save v(inp) v(inn) v(out) v(ref) v(sensp) v(sensn) v(vaz) v(xcore.np) v(xcore.nout)
 + v(xcore.cn1) v(xcore.cn2) v(xcore.cm1) v(xcore.cm2) i(vnout) i(vmout) i(vhold) v(mout)
++ v(phi1) v(phi2) i(vsense_inp) i(vsense_inn) v(inp_copy) v(inn_copy)
 .control
 * Results are kept in shell variables, because each analysis makes a new plot and hides the vectors of the last.
-let stop = cycles*period + 20e-9
+let stop = release + cycles*period + 20e-9
 set stop = "$&stop"
 let dt = 10e-9
 set dt = "$&dt"
-set period = "$&period"
-set gap = "$&gap"
-set cycles = "$&cycles"
+
+tran 1n $stop 0 $dt
+let cn_pair = v(xcore.cn1) - v(xcore.cn2)
+let cm_pair = v(xcore.cm1) - v(xcore.cm2)
+let amp_input = v(inp) - v(inn)
+let out_ref = v(out) - v(ref)
+let sense_input = v(sensp) - v(sensn)
+let inp_current = i(vsense_inp)
+let inn_current = i(vsense_inn)
+
+* find the edges of the last cycle
+* The clock rises at first and falls at clock_fall on the VDDD side, and each
+* switch of the other phase closes once its line has passed a tenth of VDD.
+let first = release + (cycles - 1)*period
+let previous = first - period
+let clock_fall = first + period/2
+let clock_rise = first + period
+let low = 0.1*vdd
+let mid = 0.5*vdd
+* The null integrates the kick that its own input switch gives it onto the hold
+* node it has just joined, for about 200 ns, so a step is read that late.
+let settle = 200e-9
+let phi2_start = 1e30
+meas tran phi2_start when v(phi2)=$&low rise=1 from=$&clock_fall
+let phi2_mid = 1e30
+meas tran phi2_mid when v(phi2)=$&mid rise=1 from=$&clock_fall
+let phi1_start = 1e30
+meas tran phi1_start when v(phi1)=$&low rise=1 from=$&first
+let phi1_mid = 1e30
+meas tran phi1_mid when v(phi1)=$&mid rise=1 from=$&first
+let phi1_end = 1e30
+meas tran phi1_end when v(phi1)=$&low fall=1 from=$&clock_fall
+let phi2_end = 1e30
+meas tran phi2_end when v(phi2)=$&low fall=1 from=$&previous
+let vaz_level = 1e30
+meas tran vaz_level avg v(vaz) from=$&first to=$&clock_rise
+set checked = ( phi2_start phi2_mid phi1_start phi1_mid phi1_end phi2_end vaz_level )
+let missing = vaz_level gt 1e29
+if missing
+  echo "Error: the measure vaz_level found nothing"
+  quit 1
+end
+
+* Take the hold nodes against VAZ's level, because a measure keeps seven digits
+* and the steps are a few hundred microvolts on 1.1 V.
+let vcn1 = v(xcore.cn1) - vaz_level
+let vcn2 = v(xcore.cn2) - vaz_level
+let vcm1 = v(xcore.cm1) - vaz_level
+let vcm2 = v(xcore.cm2) - vaz_level
+
+* Sample each hold node at the quiet points around both edges. The driver moves
+* its first line about 5 ns after a clock edge, and the B lines lead their phase,
+* so an edge is taken from the clock edge to settle after its phase's midpoint.
+let at_first = first
+let at_phase1 = phi1_mid + settle
+let at_fall = clock_fall
+let at_phase2 = phi2_mid + settle
+let at_rise = clock_rise
+foreach node cn1 cn2 cm1 cm2
+  foreach point first phase1 fall phase2 rise
+    set name = "{$node}_at_{$point}"
+    set point_time = "at_{$point}"
+    let t_point = $point_time
+    let $name = 1e30
+    meas tran $name find v$node at=$&t_point
+    set checked = ( $checked $name )
+  end
+end
+
+* Time the gain-20 loop from its recovery after the edge into phase 1, where the
+* main amplifier holds its correction and the loop alone settles.
+let step = 300e-9
+foreach k 1 2 3
+  let t_point = first + 200e-9 + $k*step
+  let recovery$k = 1e30
+  meas tran recovery$k find amp_input at=$&t_point
+  set checked = ( $checked recovery$k )
+end
+
+* take the pair levels just before each pair opens
+let cn_level = 1e30
+meas tran cn_level find cn_pair at=$&clock_fall
+let cm_level = 1e30
+meas tran cm_level find cm_pair at=$&first
+set checked = ( $checked cn_level cm_level )
+
+* average the amplifier input, the output error and the input currents over two periods
+let in_prev = 1e30
+meas tran in_prev avg amp_input from=$&previous to=$&first
+let in_last = 1e30
+meas tran in_last avg amp_input from=$&first to=$&clock_rise
+let t = previous + period/2
+let in_phi1_prev = 1e30
+meas tran in_phi1_prev avg amp_input from=$&previous to=$&t
+let in_phi2_prev = 1e30
+meas tran in_phi2_prev avg amp_input from=$&t to=$&first
+let in_phi1_last = 1e30
+meas tran in_phi1_last avg amp_input from=$&first to=$&clock_fall
+let in_phi2_last = 1e30
+meas tran in_phi2_last avg amp_input from=$&clock_fall to=$&clock_rise
+let out_error = 1e30
+meas tran out_error avg out_ref from=$&previous to=$&clock_rise
+let sense = 1e30
+meas tran sense avg sense_input from=$&previous to=$&clock_rise
+let inp_avg = 1e30
+meas tran inp_avg avg inp_current from=$&previous to=$&clock_rise
+let inn_avg = 1e30
+meas tran inn_avg avg inn_current from=$&previous to=$&clock_rise
+let inp_phase1 = 1e30
+meas tran inp_phase1 avg inp_current from=$&first to=$&clock_fall
+let inp_phase2 = 1e30
+meas tran inp_phase2 avg inp_current from=$&clock_fall to=$&clock_rise
+let inn_phase1 = 1e30
+meas tran inn_phase1 avg inn_current from=$&first to=$&clock_fall
+let inn_phase2 = 1e30
+meas tran inn_phase2 avg inn_current from=$&clock_fall to=$&clock_rise
+set checked = ( $checked in_prev in_last in_phi1_prev in_phi2_prev in_phi1_last in_phi2_last out_error sense inp_avg inn_avg )
+set checked = ( $checked inp_phase1 inp_phase2 inn_phase1 inn_phase2 )
+
+* Every measure starts at 1e30, and ngspice leaves a failed one at its old
+* value, so stop on any measure that still holds it.
+foreach name $checked
+  let missing = $name gt 1e29
+  if missing
+    echo "Error: the measure $name found nothing"
+    quit 1
+  end
+end
+
+* keep the waveforms for inspection
+wrdata core_loop.txt amp_input vcn1 vcn2 vcm1 vcm2 out_ref
+
+* set the copies to the loop's levels at the end of the run
+let inn_level = 1e30
+meas tran inn_level avg v(inn) from=$&previous to=$&clock_rise
+let mout_level = 1e30
+meas tran mout_level avg v(mout) from=$&previous to=$&clock_rise
+foreach name inn_level mout_level
+  let missing = $name gt 1e29
+  if missing
+    echo "Error: the measure $name found nothing"
+    quit 1
+  end
+end
+alter vcmcopy dc = $&inn_level
+alter vmoutcopy dc = $&mout_level
 
 * measure the gains and the capacitances
 op
@@ -105,234 +271,116 @@ let result = -real(i(vnout))
 set gout_null = "$&result"
 alter vnout acmag = 0
 
-* Shift one primary input device of each copy by 5 mV, for the change of its raw
-* offset. XMINPA takes the INP side, which is NP on the null and INN on the main.
+* measure the network's source impedance at each input
+alter iznetp acmag = 1
+ac lin 1 10 10
+let result = real(v(inp_copy))
+set z_inp = "$&result"
+alter iznetp acmag = 0
+alter iznetn acmag = 1
+ac lin 1 10 10
+let result = real(v(inn_copy))
+set z_inn = "$&result"
+alter iznetn acmag = 0
+
+* Shift the whole INP side of each copy's primary pair by 5 mV, for the change
+* of its raw offset. That side is NP on the null and INN on the main.
 op
-let original = @n.xmaincopy.xminpa.nsg13_hv_pmos[delvto]
-let shifted = original + 5e-3
-alter @n.xmaincopy.xminpa.nsg13_hv_pmos[delvto] = $&shifted
-let original = @n.xnullcopy.xminpa.nsg13_hv_pmos[delvto]
-let shifted = original + 5e-3
-alter @n.xnullcopy.xminpa.nsg13_hv_pmos[delvto] = $&shifted
+foreach copy xmaincopy xnullcopy
+  foreach unit xminpa xminpb xminpc xminpd
+    set device = "@n.{$copy}.{$unit}.nsg13_hv_pmos[delvto]"
+    let shifted = $device + 5e-3
+    alter $device = $&shifted
+  end
+end
 op
 let result = i(vmout)
 set main_shifted = "$&result"
 let result = i(vnout)
 set null_shifted = "$&result"
-let shifted = @n.xmaincopy.xminpa.nsg13_hv_pmos[delvto] - 5e-3
-alter @n.xmaincopy.xminpa.nsg13_hv_pmos[delvto] = $&shifted
-let shifted = @n.xnullcopy.xminpa.nsg13_hv_pmos[delvto] - 5e-3
-alter @n.xnullcopy.xminpa.nsg13_hv_pmos[delvto] = $&shifted
-
-tran 1n $stop 0 $dt
-let cn_pair = v(xcore.cn1) - v(xcore.cn2)
-let cm_pair = v(xcore.cm1) - v(xcore.cm2)
-let null_input = v(xcore.np) - v(inn)
-let nout_cn1 = v(xcore.nout) - v(xcore.cn1)
-let nout_cm1 = v(xcore.nout) - v(xcore.cm1)
-let amp_input = v(inp) - v(inn)
-let out_ref = v(out) - v(ref)
-let sense_input = v(sensp) - v(sensn)
-
-* find the edges of the last cycle
-let first = (cycles - 1)*period
-let s2_close = first
-let s2_open = first + period/2 - gap
-let s1_close = first + period/2
-let s1_open = first + period - gap
-let s2_next = first + period
-let before = 2e-9
-let open_window = gap - before
-let close_window = 100e-9
-let shared = 5e-9
-
-* measure the hold pairs across the opening edges
-let t = s2_open - before
-let cn_before = 1e30
-meas tran cn_before find cn_pair at=$&t
-let t = s2_open + open_window
-let cn_after = 1e30
-meas tran cn_after find cn_pair at=$&t
-let t = s2_next - before
-let cn_held = 1e30
-meas tran cn_held find cn_pair at=$&t
-let t = s1_open - before
-let cm_before = 1e30
-meas tran cm_before find cm_pair at=$&t
-let t = s1_open + open_window
-let cm_after = 1e30
-meas tran cm_after find cm_pair at=$&t
-
-* measure the null input at each S1 and S2 edge
-set checked = ( cn_before cn_after cn_held cm_before cm_after )
-foreach edge s2_close s1_close s2_open s1_open
-  let t = $edge - before
-  let t_end = t + close_window
-  if $edge = s2_open
-    let t_end = t + gap
-  end
-  if $edge = s1_open
-    let t_end = t + gap
-  end
-  set kstart = "{$edge}_start"
-  set kend = "{$edge}_end"
-  set khigh = "{$edge}_high"
-  set klow = "{$edge}_low"
-  let $kstart = 1e30
-  meas tran $kstart find null_input at=$&t
-  let $kend = 1e30
-  meas tran $kend find null_input at=$&t_end
-  let $khigh = 1e30
-  meas tran $khigh max null_input from=$&t to=$&t_end
-  let $klow = 1e30
-  meas tran $klow min null_input from=$&t to=$&t_end
-  set checked = ( $checked $kstart $kend $khigh $klow )
-end
-
-* measure the null output against the hold node it joins, and the pair step
-let t = s2_close - before
-let nout_phi1 = 1e30
-meas tran nout_phi1 find nout_cn1 at=$&t
-let cn_close_before = 1e30
-meas tran cn_close_before find cn_pair at=$&t
-let t = s2_close + shared
-let cn_close_after = 1e30
-meas tran cn_close_after find cn_pair at=$&t
-let t = s1_close - before
-let nout_phi2 = 1e30
-meas tran nout_phi2 find nout_cm1 at=$&t
-let cm_close_before = 1e30
-meas tran cm_close_before find cm_pair at=$&t
-let t = s1_close + shared
-let cm_close_after = 1e30
-meas tran cm_close_after find cm_pair at=$&t
-
-* measure the null output swing while it floats
-let t = s1_open - before
-let nout_open2 = 1e30
-meas tran nout_open2 find v(xcore.nout) at=$&t
-let t = s2_next - before
-let nout_gap2 = 1e30
-meas tran nout_gap2 find v(xcore.nout) at=$&t
-let t = s2_open - before
-let nout_open1 = 1e30
-meas tran nout_open1 find v(xcore.nout) at=$&t
-let t = s1_close - before
-let nout_gap1 = 1e30
-meas tran nout_gap1 find v(xcore.nout) at=$&t
-set checked = ( $checked nout_phi1 cn_close_before cn_close_after nout_phi2 cm_close_before cm_close_after )
-set checked = ( $checked nout_open2 nout_gap2 nout_open1 nout_gap1 )
-
-* average the amplifier input and the output error
-let t = first - period
-let in_prev = 1e30
-meas tran in_prev avg amp_input from=$&t to=$&first
-let in_last = 1e30
-meas tran in_last avg amp_input from=$&first to=$&s2_next
-let in_phi1 = 1e30
-meas tran in_phi1 avg amp_input from=$&first to=$&s1_close
-let in_phi2 = 1e30
-meas tran in_phi2 avg amp_input from=$&s1_close to=$&s2_next
-let out_error = 1e30
-meas tran out_error avg out_ref from=$&t to=$&s2_next
-let sense = 1e30
-meas tran sense avg sense_input from=$&t to=$&s2_next
-set checked = ( $checked in_prev in_last in_phi1 in_phi2 out_error sense )
-
-* Every measure starts at 1e30, and ngspice leaves a failed one at its old
-* value, so stop on any measure that still holds it.
-foreach name $checked
-  let missing = $name gt 1e29
-  if missing
-    echo "Error: the measure $name found nothing"
-    quit 1
+foreach copy xmaincopy xnullcopy
+  foreach unit xminpa xminpb xminpc xminpd
+    set device = "@n.{$copy}.{$unit}.nsg13_hv_pmos[delvto]"
+    let shifted = $device - 5e-3
+    alter $device = $&shifted
   end
 end
 
-* refer the core's input to the pins through the noise gain
+
+* return to the transient's measures
+setplot tran1
+
+* compute the block figures
 let gm_null = abs($gm_null)
 let alpha_n = gm_null/abs($gm_null_aux)
 let alpha_m = abs($gm_main)/abs($gm_main_aux)
 let hold_c = $hold_c + 15e-15
 let refer = -21/20
-let half = period/2
-
-* compute the pedestals
-let cn_pedestal_uv = (cn_after - cn_before)*1e6
-let cm_pedestal_uv = (cm_after - cm_before)*1e6
-let cn_droop_uv = (cn_held - cn_after)*1e6
-let cn_input_uv = refer*cn_pedestal_uv/alpha_n
-let cm_input_uv = -refer*cm_pedestal_uv/alpha_m
-
-* take the larger swing either way as the kick's peak
-foreach edge s2_close s2_open s1_close s1_open
-  set kstart = "{$edge}_start"
-  set kend = "{$edge}_end"
-  set khigh = "{$edge}_high"
-  set klow = "{$edge}_low"
-  set kpeak = "{$edge}_kick_peak_mv"
-  set kstep = "{$edge}_kick_step_mv"
-  let rise = $khigh - $kstart
-  let fall = $klow - $kstart
-  let $kpeak = (rise*(rise ge -fall) + fall*(rise lt -fall))*1e3
-  let $kstep = ($kend - $kstart)*1e3
-end
-
-* compute the charge sharing at the closing edges
-let dv_phi1_mv = nout_phi1*1e3
-let dv_phi2_mv = nout_phi2*1e3
-let step_phi1 = cn_close_after - cn_close_before
-let step_phi2 = cm_close_after - cm_close_before
-let cp_phi1_ff = hold_c*step_phi1/(nout_phi1 - step_phi1)*1e15
-let cp_phi2_ff = hold_c*step_phi2/(nout_phi2 - step_phi2)*1e15
-let gap_swing_phi1_mv = (nout_gap2 - nout_open2)*1e3
-let gap_swing_phi2_mv = (nout_gap1 - nout_open1)*1e3
-let share_phi1_uv = cp_phi1_ff*1e-15*nout_phi1/(gm_null*half)*1e6
-let share_phi2_uv = cp_phi2_ff*1e-15*nout_phi2/(gm_null*half)*1e6
-let cp_mean = (cp_phi1_ff + cp_phi2_ff)/2*1e-15
-let dv_mean = (abs(nout_phi1) + abs(nout_phi2))/2
-let cp_node_ff = $nout_c*1e15
-let cp_devices_ff = cp_node_ff - nout_wire*1e15
-let charge_sharing_uv = 2*cp_node_ff*1e-15*dv_mean/(gm_null*half)*1e6
-let charge_sharing_moved_uv = 2*cp_mean*dv_mean/(gm_null*half)*1e6
-
-* Weight the Cm pedestal and the phi2 charge by one half. The main loop holds
-* the pedestal through phi1 only, and the null returns the charge in phi2 only,
-* while a charge left on Cn1 acts like a Cn pedestal for the whole period.
-let systematic_uv = cn_input_uv + cm_input_uv/2 + refer*share_phi1_uv - refer*share_phi2_uv/2
-
-* compare with the error measured in this bench
-let bench_amplifier_uv = refer*(in_prev + in_last)/2*1e6
-let bench_residual_uv = (out_error - 20*sense)/20*1e6
-let bench_phi1_uv = refer*in_phi1*1e6
-let bench_phi2_uv = refer*in_phi2*1e6
-let bench_cycle_change_uv = refer*(in_last - in_prev)*1e6
 let gm_null_us = gm_null*1e6
 let hold_pf = hold_c*1e12
-
-* compute the null gain and the raw offsets of the copies, each referred to its INP side
 let gain_null = gm_null/$gout_null
+let cp_node_ff = $nout_c*1e15
+let cp_devices_ff = cp_node_ff - nout_wire*1e15
+let z_inp_kohm = $z_inp/1e3
+let z_inn_kohm = $z_inn/1e3
 let main_offset_uv = $main_current/(-$gm_main)*1e6
 let null_offset_uv = $null_current/$gm_null*1e6
 let main_shift_uv = ($main_shifted - $main_current)/(-$gm_main)*1e6
 let null_shift_uv = ($null_shifted - $null_current)/$gm_null*1e6
-let cm_level_uv = cm_before*1e6
-let cn_level_uv = cn_before*1e6
-let cm_close_step_uv = step_phi2*1e6
-let cn_close_step_uv = step_phi1*1e6
+
+* compute the single-ended steps, the pair pedestals and the levels
+* Each pair's switches close at one edge and open at the other. A step is the
+* change across its edge, and a hold change the drift while the node is held.
+let cn1_close_uv = (cn1_at_phase1 - cn1_at_first)*1e6
+let cn2_close_uv = (cn2_at_phase1 - cn2_at_first)*1e6
+let cn1_open_uv = (cn1_at_phase2 - cn1_at_fall)*1e6
+let cn2_open_uv = (cn2_at_phase2 - cn2_at_fall)*1e6
+let cn1_hold_uv = (cn1_at_rise - cn1_at_phase2)*1e6
+let cn2_hold_uv = (cn2_at_rise - cn2_at_phase2)*1e6
+let cm1_open_uv = (cm1_at_phase1 - cm1_at_first)*1e6
+let cm2_open_uv = (cm2_at_phase1 - cm2_at_first)*1e6
+let cm1_close_uv = (cm1_at_phase2 - cm1_at_fall)*1e6
+let cm2_close_uv = (cm2_at_phase2 - cm2_at_fall)*1e6
+let cm1_hold_uv = (cm1_at_fall - cm1_at_phase1)*1e6
+let cm2_hold_uv = (cm2_at_fall - cm2_at_phase1)*1e6
+set steps = ( cn1_open_uv cn1_close_uv cn1_hold_uv cn2_open_uv cn2_close_uv cn2_hold_uv )
+set steps = ( $steps cm1_open_uv cm1_close_uv cm1_hold_uv cm2_open_uv cm2_close_uv cm2_hold_uv )
+let cn_pedestal_uv = cn1_open_uv - cn2_open_uv
+let cm_pedestal_uv = cm1_open_uv - cm2_open_uv
+let cn_level_uv = cn_level*1e6
+let cm_level_uv = cm_level*1e6
+let inp_charge_fc = inp_avg*period*1e15
+let inn_charge_fc = inn_avg*period*1e15
+let inp_phase1_fc = inp_phase1*period/2*1e15
+let inp_phase2_fc = inp_phase2*period/2*1e15
+let inn_phase1_fc = inn_phase1*period/2*1e15
+let inn_phase2_fc = inn_phase2*period/2*1e15
+let gap12 = phi2_start - phi1_end
+let gap21 = phi1_start - phi2_end
+let nonoverlap_ns = (gap12*(gap12 lt gap21) + gap21*(gap12 ge gap21))*1e9
+
+* refer the bench's own error to the pins
+let ratio = (recovery3 - recovery2)/(recovery2 - recovery1)
+let bad_ratio = (ratio le 0) or (ratio ge 1)
+if bad_ratio
+  echo "Error: the loop's recovery in phase 1 is not a decay (ratio $&ratio)"
+  quit 1
+end
+let loop_time_ns = step/ln(1/ratio)*1e9
+let step_time_ns = (phi1_mid + settle - first)*1e9
+
+let bench_amplifier_uv = refer*(in_prev + in_last)/2*1e6
+let bench_residual_uv = (out_error - 20*sense)/20*1e6
+let bench_phi1_uv = refer*(in_phi1_prev + in_phi1_last)/2*1e6
+let bench_phi2_uv = refer*(in_phi2_prev + in_phi2_last)/2*1e6
+let bench_cycle_change_uv = refer*(in_last - in_prev)*1e6
 
 * print the figures
-set figures = ( gm_null_us alpha_n alpha_m hold_pf cn_pedestal_uv cm_pedestal_uv cn_droop_uv cn_input_uv cm_input_uv )
-foreach edge s2_close s2_open s1_close s1_open
-  set kpeak = "{$edge}_kick_peak_mv"
-  set kstep = "{$edge}_kick_step_mv"
-  set figures = ( $figures $kpeak $kstep )
-end
-set figures = ( $figures dv_phi1_mv dv_phi2_mv gap_swing_phi1_mv gap_swing_phi2_mv cp_node_ff cp_devices_ff cp_phi1_ff cp_phi2_ff )
-set figures = ( $figures share_phi1_uv share_phi2_uv charge_sharing_uv charge_sharing_moved_uv systematic_uv )
+set figures = ( gm_null_us alpha_n alpha_m hold_pf gain_null cp_node_ff cp_devices_ff z_inp_kohm z_inn_kohm )
+set figures = ( $figures main_offset_uv null_offset_uv main_shift_uv null_shift_uv $steps )
+set figures = ( $figures cn_pedestal_uv cm_pedestal_uv cn_level_uv cm_level_uv inp_charge_fc inn_charge_fc nonoverlap_ns )
+set figures = ( $figures inp_phase1_fc inp_phase2_fc inn_phase1_fc inn_phase2_fc loop_time_ns step_time_ns )
 set figures = ( $figures bench_amplifier_uv bench_residual_uv bench_phi1_uv bench_phi2_uv bench_cycle_change_uv )
-set figures = ( $figures gain_null main_offset_uv null_offset_uv main_shift_uv null_shift_uv cm_level_uv cn_level_uv )
-set figures = ( $figures cm_close_step_uv cn_close_step_uv )
 foreach name $figures
   let value = $name
   echo "$name = $&value"
