@@ -108,7 +108,6 @@ records: views
 	signoff sim signoff/ducaz.toml phase_driver_novddd --corner slow,fast --out build/records/novddd
 	signoff sim signoff/ducaz.toml mismatch_cosim mismatch_gates --corner tt --schematic --samples 2 --out build/records/mismatch
 	signoff sim signoff/ducaz.toml offset --corner tt --samples 0 --at plant=0,50e-6 --out build/records/readback
-	signoff sim signoff/ducaz.toml model --corner tt --at extra_nout=20e-15 --out build/records/model_nout
 
 # Datasheet curves
 # The curves come from the last sign-off run in build/signoff/ducaz (make test)
