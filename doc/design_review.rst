@@ -280,11 +280,12 @@ run of commit 4884dbd (the faults check of each configuration).
    * - ``ready_kept_on_bias_loss``
      - READY cleared by PD alone, so it stays high when BIAS_OK falls.
      - ``sequencer_bench``, 129 failures of the Icarus bench.
-   * - ``cn2_tenth``
-     - The hold capacitor Cn2 drawn at a tenth of its area in the layout
-       and the core netlist, so LVS passes.
-     - ``model_agreement_nominal``, ``model`` bench at tt: the macro reads
-       +127.8 uV and the model +3.4 uV.
+   * - ``rref_decimal_slip``
+     - The bias reference resistor entered 13.2 um long in place of
+       132 um, so the bias runs at about 33 times its current and the
+       model's null gm and gain move.
+     - ``bias_startup``, ``startup`` bench at every corner: no start-up
+       figure, the final unit current is 30.6 uA at tt.
    * - ``s6_clock_crossed``
      - The two clock lines of the reference switch S6 crossed in the
        layout.
