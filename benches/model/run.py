@@ -22,13 +22,14 @@ CORE_SOURCE = ROOT / "spice/ducaz_core.spice"
 # Macro cases, and the side of the extracted pair that each shifts
 MACRO_CASES = [("nominal", None), ("main_shift", "main"), ("null_shift", "null")]
 
-# Raw offset put on the whole NP side of the null pair for the Cp case
-RAW_OFFSET = 10e-3
+# Put a raw offset on the whole NP side of the null pair for the Cp case. At 10 mV
+# the null's aux pair cannot hold the 100 mV correction and the core bench reads 1.8 mV.
+RAW_OFFSET = 5e-3
 
 # Core cases on the schematic core: name, patch of spice/ducaz_core.spice, raw offset of the null pair
 CORE_CASES = [
     ("schematic", None, 0.0),
-    ("cn2_third", "tests/cases/cn2_third.patch", 0.0),
+    ("s6_nmos_dummy_removed", "tests/cases/s6_nmos_dummy_removed.patch", 0.0),
     ("s4_nmos_dummy_removed", "tests/cases/s4_nmos_dummy_removed.patch", 0.0),
     ("null_offset", None, RAW_OFFSET),
     ("null_offset_nout_20f", "tests/cases/nout_20f.patch", RAW_OFFSET),
@@ -36,7 +37,7 @@ CORE_CASES = [
 
 # Validation rows: name, changed case, the case it is compared with
 VALIDATIONS = [
-    ("cn2_third", "cn2_third", "schematic"),
+    ("s6_nmos_dummy_removed", "s6_nmos_dummy_removed", "schematic"),
     ("s4_nmos_dummy_removed", "s4_nmos_dummy_removed", "schematic"),
     ("nout_20f", "null_offset_nout_20f", "null_offset"),
 ]
@@ -259,27 +260,28 @@ def finish(name, process, deck):
 def run_all(decks, jobs):
     """Run the decks side by side, at most jobs at once, one thread each, reaping whichever ends first."""
     waiting = list(decks.items())
-    running, logs, failures = {}, {}, []
+    running, logs, failures, seconds = {}, {}, [], {}
     for _ in range(len(decks)):
         while waiting and len(running) < jobs:
             name, deck = waiting.pop(0)
             process = start(deck)
             running[process.pid] = (name, process)
-        pid, status = os.wait()
+        pid, status, usage = os.wait4(-1, 0)
         if pid not in running:
             raise BenchError(f"an unknown process {pid} ended")
         name, process = running.pop(pid)
         process.returncode = os.waitstatus_to_exitcode(status)
+        seconds[name] = usage.ru_utime + usage.ru_stime
         try:
             logs[name] = finish(name, process, decks[name])
-            progress(f"{name} done")
+            progress(f"{name} done in {seconds[name]:.1f} CPU-s")
         except BenchError as error:
             failures.append(str(error))
     if failures:
         raise BenchError("\n".join(failures))
     if len(logs) != len(decks):
         raise BenchError(f"ran {len(logs)} of {len(decks)} decks")
-    return logs
+    return logs, seconds
 
 
 def figures(log):
@@ -416,7 +418,7 @@ def main():
                  f"{core_wiring[name] * 1e15:g} fF of capacitors on NOUT")
 
     progress(f"running {len(decks)} decks, {args.jobs} at a time")
-    logs = run_all(decks, args.jobs)
+    logs, seconds = run_all(decks, args.jobs)
 
     # Gather the block figures
     cores = {name: require(figures(logs[name]), CORE_FIGURES, f"the core bench {name}")
@@ -489,6 +491,8 @@ def main():
         print(f"noise_phase{phase}_nv_rthz = {model.input_noise(noise_parameters, phase) * 1e9:.3f}")
 
     # Report the simulators' CPU time
+    for name, value in seconds.items():
+        print(f"{name}_cpu_s = {value:.1f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     print(f"wall_s = {time.monotonic() - started:.1f}")
