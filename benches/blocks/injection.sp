@@ -41,6 +41,7 @@ vsensn sensn_src 0 0
 * Hold phi1 and RST until release, as the sequencer does, then run the phases.
 .param start={release}
 .include ../core_loop.spice
+.include ../core_phases_driver.spice
 
 * Copies of both amplifiers with their own bias give gm, alpha and the null
 * output's capacitance at the corner. They run on the unramped supply, and their

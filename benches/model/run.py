@@ -187,17 +187,18 @@ def flatten(deck, provided, folder, skip_title=False, replace=None):
     return lines
 
 
-def without_core(netlist, folder):
-    """A copy of signoff's netlist without the extracted core, for the decks that take the schematic core."""
+def without_cells(netlist, folder, cells, name):
+    """A copy of signoff's netlist without these cells' subcircuits, for decks that include their schematics."""
     lines, inside = [], False
     for raw in Path(netlist).read_text().splitlines():
-        if raw.lower().startswith(".subckt ducaz_core "):
+        words = raw.lower().split()
+        if len(words) > 1 and words[0] == ".subckt" and words[1] in cells:
             inside = True
         if not inside:
             lines.append(raw)
-        elif raw.lower().startswith(".ends"):
+        elif words and words[0] == ".ends":
             inside = False
-    path = folder / "netlist_without_core.spice"
+    path = folder / name
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -384,8 +385,13 @@ def main():
 
     # Write the extracted core's bench, the noise deck and the macro's offset decks
     decks = {}
-    body = flatten(ROOT / "benches/blocks/injection.sp", provided, folder / "core", skip_title=True)
-    decks["core"] = write_deck(folder / "core", "* Core in its loop for the model", body, header, netlist)
+    # The core decks take the gain network's schematic. The drawn network's extraction
+    # holds 282 floating rppd body nets that make Sparse 1.3 factor about twenty times
+    # slower, and its capacitance at INP and INN bears on no figure that the model reads.
+    network = {"ducaz_gain_network"}
+    with_core = without_cells(netlist, folder, network, "netlist_without_network.spice")
+    body = flatten(ROOT / "benches/blocks/injection.sp", provided - network, folder / "core", skip_title=True)
+    decks["core"] = write_deck(folder / "core", "* Core in its loop for the model", body, header, with_core)
     body = flatten(ROOT / "benches/model/noise.sp", provided, folder / "noise", skip_title=True)
     decks["noise"] = write_deck(folder / "noise", "* Block noise for the model", body, header, netlist)
     for name, side in MACRO_CASES:
@@ -400,14 +406,14 @@ def main():
         decks[name] = write_deck(case_folder, f"* Macro offset, {name}", body, header, netlist, shift)
 
     # Write the schematic core's cases, each on a patched copy in its own folder
-    bare = without_core(netlist, folder)
+    bare = without_cells(netlist, folder, network | {"ducaz_core"}, "netlist_without_core.spice")
     core_wiring = {}
     for name, patch, raw_offset in CORE_CASES:
         case_folder = folder / f"core_{name}"
         case_folder.mkdir(parents=True, exist_ok=True)
         copy = patched_core(case_folder, patch)
         core_wiring[name] = node_capacitance(core_lines(copy), "NOUT", required=False)[0]
-        body = flatten(ROOT / "benches/blocks/injection.sp", provided - {"ducaz_core"}, case_folder,
+        body = flatten(ROOT / "benches/blocks/injection.sp", provided - network - {"ducaz_core"}, case_folder,
                        skip_title=True, replace={CORE_SOURCE.resolve(): copy})
         shift = []
         if raw_offset:
