@@ -9,7 +9,10 @@ second reading of the plan added the sequencer case (9). Findings 10 to 17
 come from a review of the first cut (its netlists, benches and one wake-up
 run with the inner nodes saved), and 18 to 22 from a review of the plan for
 the corners and the drawn core. Findings 23 to 25 came up while the model
-was built and the sign-off was timed.
+was built and the sign-off was timed. Findings 26 to 38 come from a
+review of the built design (its circuits and benches, the drawn core, and
+the model with its tests and faults), and 39 to 43 from a review of the
+plan for the work that followed.
 
 .. list-table::
    :header-rows: 1
@@ -234,21 +237,22 @@ was built and the sign-off was timed.
        and charge-sharing terms each move by more than the whole shift.
      - The model cannot yet predict a sub-microvolt change of the layout
        within 20%, although the three model rows are met.
-     - None yet. The charge measured within 5 ns of a closing edge is not
-       the charge that the null amplifier must return, and a better
-       measure of it is the open step.
-     - ``make records`` (``model`` with ``extra_nout`` at 20 fF), listed
-       in ``signoff/pending``.
+     - The model was derived again per phase (finding 26), and the case
+       became the project's row ``model_change_nout_20f`` (finding 41),
+       with 5 mV of raw null offset under both sides of the comparison,
+       where the core loop bench moves by +23.2 uV and the model by
+       +20.8 uV.
+     - ``model_change_nout_20f``, ``model`` bench at tt.
    * - 24
      - The core bench that feeds the model reads its own residual at
        +2.34 uV at tt, while the macro reads -3.14 uV and the model
        evaluated on that bench's figures reads -3.18 uV.
      - The nominal model row may be met partly by chance.
-     - None. The core bench drives the switches with ideal bench phases,
-       and the macro with the phase driver, so the bench does not carry
-       the driver's own edges.
-     - ``model`` bench prints ``bench_residual_uv`` beside the macro's
-       figure.
+     - The core loop bench that feeds the model is driven by the phase
+       driver now (finding 30), and reads -5.68 uV against the macro's
+       -5.50 uV.
+     - ``model`` bench prints ``core_bench_residual_uv`` beside the
+       macro's figure.
    * - 25
      - An offset sample costs about 920 time points a clock period, some
        410 of them within 16 ns of each clock edge, so a whole CI run
@@ -258,13 +262,218 @@ was built and the sign-off was timed.
        3 were tried and recorded, and none gives more than 3%. The wake
        bench stops at 80 us in place of 102 us.
      - Simulation time in the design notes.
+   * - 26
+     - The model returned the charge that lands on Cn1 as S3 closes through
+       the null's primary input for the whole period. In phase 1 S2 shorts
+       that input, so the self-zero loop removes it through the aux pair,
+       and only the remainder at the end of phase 1 counts. The weight of
+       the wrong term lay near 1/alpha_n, so it cancelled the Cn pedestal
+       term by chance.
+     - The model rows were met by cancellation, not by the physics.
+     - The model is derived per phase: the self-zero remainder with its
+       time constant, the Cn and Cm pedestals, the remainder of the main's
+       correction from a two-state model of phase 2, the charge that
+       returns Cm1's step through the null's input in phase 2, and the
+       input switches. The model is first compared with the core loop
+       bench's own residual and phase split. It sits 3.0 uV below that
+       bench on the drawn core and 3.2 to 5.1 uV below the macro, so the
+       three model rows of the specification are missed (1.05, 1.38 and
+       1.71 of the band) and listed in ``signoff/pending``.
+     - ``model`` bench at tt: each core case's residual and phase split
+       against the model, and the specification's three model rows; the
+       design notes, Offset model.
+   * - 27
+     - A constant of -3 uV passed all three agreement rows, because every
+       compared residual lay inside the 3 uV floor, and the 5 mV shift sat
+       on one of four parallel devices of a side.
+     - The model's agreement proved nothing.
+     - The shift sits on every finger of the INN side of the main pair and
+       of the NP side of the null pair (5.12 mV of raw offset each). Three
+       rows of the project's own compare the change from a base case on
+       the core loop bench, within 20% of the bench's change: S6 without
+       its NMOS dummy (+18.5 uV), S4 without its NMOS dummy (-23.2 uV) and
+       20 fF on the null output under 5 mV of raw null offset (+23.2 uV).
+       All three are met (0.63, 0.002 and 0.52 of the band).
+     - ``model_change_*`` rows of ``signoff/ducaz.toml``, ``model`` bench
+       at tt.
+   * - 28
+     - The ``cn2_tenth`` fault failed the nominal model row only because
+       the model was wrong, and its patch was an engineered edit rather
+       than a slip.
+     - The fault on the model would stop being caught.
+     - ``rref_decimal_slip``: the bias reference resistor entered 13.2 um
+       long in place of 132 um, a slipped decimal point. The bias current,
+       and with it the null's gm and gain that the model reads, move far
+       from their design values, and the start-up row fails.
+     - The fault entry, run in CI, fails ``bias_startup``.
+   * - 29
+     - The offset extractor's tests passed with the signed minimum in place
+       of the worst by magnitude and with before and after swapped; the
+       doubled-Cp test passed with Cp dropped or its sign flipped.
+     - A worst of +120 and -20 uV would have read 20 uV.
+     - The worst-of cases come in mirrored pairs in both orders, and the
+       model's tests have known answers. Each named mutation, made on a
+       copy, fails the tests.
+     - ``tests/test_measure.py`` and ``tests/test_model.py``; the mutation
+       tables in the design notes, Benches and Offset model.
+   * - 30
+     - S1 and S2 kick INP and INN, the model had no input-switch term, and
+       the core bench ran on ideal phases: it read +2.34 uV against the
+       macro's -3.14 uV.
+     - Part of the residual that no term explained.
+     - The input-switch term, from the charge that the core draws at INP
+       and INN each period and the network's source impedance there
+       (-0.19 uV at tt), and the core loop bench driven from the phase
+       driver, which reads -5.68 uV against the macro's -5.50 uV.
+     - ``model`` bench at tt.
+   * - 31
+     - Every hold node and the capacitors' shared bottom plate hung on
+       single via cuts: one Via4 tied the 24 pF plate to VSS, and each
+       capacitor landing was one Via4 and one TopVia1. One open cut would
+       float one hold capacitor, or all four.
+     - Yield.
+     - Two cuts or more in every hold-path stack, cut arrays in the
+       landing pads, and the plate tied to VSS along its edge by 313 Via4
+       cuts. The stacks of one cut that are left are switch stripes with
+       no room for a second cut, each joined on Metal1 and Metal2 to a
+       neighbouring stripe with a cut of its own.
+     - DRC and LVS of the core (``signoff/ducaz_core.toml``); the cut
+       count of each hold net in the design notes, Core layout.
+   * - 32
+     - The four capacitor landings rose on Metal4 over the ten Metal3
+       phase lines with no VSS between. CM2 coupled 0.77 fF to INP
+       against CM1's 0.19 fF, and 0.88 fF to VAZ.
+     - Degrades the offset margin.
+     - The landings rise on Metal5 over a VSS sheet on Metal3 that crosses
+       the same straps for all four. What each hold net still sees of a
+       phase net is the gate overlap of its own switches; INP sees CM2 at
+       0.33 fF against CM1's 0.10 fF.
+     - Extracted coupling of each hold net to the phase nets, INP, INN,
+       VAZ and the other hold nets, before and after, in the design
+       notes, Core layout.
+   * - 33
+     - The null amplifier's aux pair was D A B D, and the main fold sinks a
+       checkerboard on four columns, with the centroids 3.13 and 4.75 um
+       apart.
+     - Degrades matching.
+     - The null aux pair is two units a side in common centroid, and the
+       main fold sinks are ABBA over BAAB.
+     - LVS of the core; the macro's offset rows with the extracted core.
+   * - 34
+     - CN1 coupled 7.64 fF to CM1 and 4.63 fF to CM2, so every phase 1
+       write on CN1 disturbed the held Cm pair.
+     - Degrades the offset margin.
+     - The Cn landings centred in their gap, with VSS lines on Metal5
+       between and beside the Cm and Cn hold lines. The coupling across
+       the pairs fell to at most 0.50 fF.
+     - Extracted hold-to-hold coupling, before and after, in the design
+       notes, Core layout.
+   * - 35
+     - In power-down OUT floats and REF still feeds R4 and R3 into SENSP,
+       about 2.1 uA, which no bench counted while the datasheet read under
+       1 uA in power-down. SENSN sinks several microamps when active.
+     - Misleads a system designer.
+     - The supply bench prints the currents of REF, SENSP and SENSN in
+       both states, and the pin table and the datasheet give them, with
+       the output ripple at the clock frequency. The power-down row still
+       counts VDD and VDDD only, as the specification defines it.
+     - ``supply`` bench at every corner.
+   * - 36
+     - The stability bench held OUT at 1.5 V only, while the output
+       stage's gm and the Miller pole move with OUT.
+     - Could hide a margin loss at either end of the output range.
+     - Both held phases run at OUT = 0.3, 1.5 and 2.5 V, and the worst of
+       the three is printed and judged.
+     - ``stability`` bench at every corner.
+   * - 37
+     - R1 and R3 were 4 units each against 20 for R2 and R4, so they
+       carried 83% of the ratio error's variance, 11.8 uV a sigma at
+       SENSN = 0.
+     - The stretch offset row was missed.
+     - R1 and R3 are five strings of five units, 25 each: 44% of a
+       variance of 6.5 uV a sigma. The network is drawn in one row with
+       dummies, its own image under a half turn, in its own
+       configuration.
+     - ``network_offset`` in ``signoff/ducaz_gain_network.toml``; the
+       macro's offset rows with the drawn network.
+   * - 38
+     - The held-phase noise is 123 nV/rtHz at fast, 72 to 95% of it
+       flicker of the pairs, sinks and loads.
+     - The noise stretch row is missed.
+     - None in this work; the noise stretch row is outside it.
+     - ``noise`` bench; listed in ``signoff/pending``.
+   * - 39
+     - Five times the gate area on the mirror loads would lower the main
+       mirror pole and the phase 2 margin, and a larger sink gate node
+       would delay the null loop past READY at slow.
+     - Would block the phase margin and READY rows if the noise fix were
+       made by area alone.
+     - None yet; the noise work is outside this work. The plan keeps the
+       loads' size with source degeneration and grows pairs and sinks
+       only.
+     - Stability at three output levels and the wake rows at slow, once
+       the noise work is made.
+   * - 40
+     - Area alone divides only the flicker part of the noise, and phase 2
+       has a white floor of about 45 to 50 nV/rtHz from the null amplifier
+       at 105 C, so 60 nV/rtHz is out of reach by area.
+     - The noise stretch row would stay missed while its costs are paid.
+     - None yet; the noise work is outside this work.
+     - ``noise`` bench; listed in ``signoff/pending``.
+   * - 41
+     - The planned validation cases moved the residual too little (half of
+       Cn2 about 14.5 uV, both dummies of a reference switch about 8 uV),
+       and the Cp case mixed in the raw offset's own finite-gain term.
+     - The model would have stayed shown only inside the 3 uV floor.
+     - Each case was sized by one run first: a third of Cn2 moved the
+       residual by only 2.2 uV and was not taken. The cases taken move the
+       core loop bench by 18.5 to 23.2 uV, and the Cp case is compared with
+       the same 5 mV of raw null offset without the capacitance. The model
+       is fed the bench's figures of each changed circuit.
+     - The project's three ``model_change_*`` rows.
+   * - 42
+     - The network's bench as first planned forced OUT from an independent
+       source, so the drop of REF's source resistance read as an offset
+       share on a perfect network; C-only extraction adds nothing at DC,
+       so an unmatched via cut in one feed would go unseen; and its bar
+       of 100 uV sat far above the 12 to 16 uV budgeted.
+     - Would degrade the stretch offset margin unseen.
+     - ``network_offset`` drives OUT from a bench source at V(REF) + 20
+       (V(SENSP) - V(SENSN)) at the pins and prints 21/20 of
+       V(INP) - V(INN). The layout is its own image under a half turn, so
+       every feed has an exact copy on its partner: 22.8 squares of
+       Metal3, 9 Via2 and 30 Via1 cuts a head on SENSP and SENSN alike,
+       a difference of zero squares and zero cuts, and INP and INN leave
+       past the last string, where no string current flows. Every via
+       has at least four cuts. The project's own row holds the same
+       figure at 20 uV.
+     - ``offset_residual_budget`` in ``signoff/ducaz_gain_network.toml``
+       (worst 12.6 uV, sample 6, every corner); the count in the design
+       notes, Gain network. The locked row stays open in
+       ``signoff/pending`` with a reason that starts with ``tool:``.
+   * - 43
+     - The sign-off cost about 16,200 CPU-s, and validation transients of
+       the macro, the network's bench and a larger network would have taken
+       CI to 45 to 58 minutes.
+     - Breaks the 30-minute aim.
+     - No macro transient was added: the network's bench is an operating
+       point, the validation cases run on the core loop bench, and the
+       core configuration's offset bench keeps its bench phases. The offset
+       sample's settling was cut by 6 us to the measured figure (the
+       windows lie within 0.35 uV of the settled value). The aim is still
+       missed: the fresh-clone CI run of commit 6b2efa7 took 98.7 minutes
+       on 8 cores, with about 40,100 s of CPU, because every macro
+       transient carries the drawn network's extraction with its 282
+       floating rppd body nets.
+     - The whole CI time and each bench's run times, in the design notes,
+       Simulation time.
 
 Planted faults
 --------------
 
 Each fault is a patch that the sign-off applies to a copy of the project,
 and each must fail the row named. All four were caught in the fresh-clone CI
-run of commit 4884dbd (the faults check of each configuration).
+run of commit 6b2efa7 (the faults check of each configuration).
 
 .. list-table::
    :header-rows: 1

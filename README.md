@@ -31,6 +31,8 @@ bias (constant-gm, start-up, power-down gating) --> VBP, VCP, VCN, VBN, VAZ, BIA
 | OUT | output | 0.3 to 2.5 V into 5 pF | 0.5 V plus 20 times the input |
 | READY | output | VDDD logic | high once the output has settled after wake-up |
 
+The gain network stays connected in power-down: 1.97 to 2.34 uA flows into REF and out of SENSP in both states, 6.6 to 7.8 uA flows out of SENSN when active (OUT at 1.5 V) and at most 1.2 nA in power-down, and OUT ripples by 2.7 to 4.2 mVpp at the clock (`supply` bench at tt, slow and fast, extracted core and network, CI run of commit 6b2efa7; the datasheet's pin current table gives each corner).
+
 OUT and READY are valid only while CLK runs. A stopped clock freezes one phase, and the held correction then drifts with switch leakage.
 
 ## Operation
@@ -53,48 +55,58 @@ OUT and READY are valid only while CLK runs. A stopped clock freezes one phase, 
 
 ## Results
 
-The figures below come from one whole sign-off run, `signoff run signoff/ducaz.toml`, made by `.ci/run` in a fresh clone of commit 4884dbd with an empty HOME. Every macro bench simulates the auto-zero core from its drawn layout, extracted C only, and the other blocks (bias, phase driver, output stage, gain network, the sequencer's kit cells) from their schematics, which signoff reports as "on the schematic". The start-up row simulates the bias schematic alone, and the model rows compare the Python model with the macro on the extracted core. Each row holds over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and the offset rows over ten fixed-seed mismatch samples at each corner. The offset, supply step, tone and transfer benches run the sequencer's gate netlist in Icarus through d_cosim, and the wake-up and supply current benches run it as transistors of the kit's cells. The sequencer rows come from its Icarus benches and from its layout in the kit's stock OpenROAD flow.
+The figures below come from one whole sign-off run, `signoff run signoff/ducaz.toml`, made by `.ci/run` in a fresh clone of commit 6b2efa7 with an empty HOME. Every macro bench simulates the auto-zero core and the gain network from their drawn layouts, extracted C only, and the other blocks (bias, phase driver, output stage, the sequencer's kit cells) from their schematics, which signoff reports as "on the schematic". The start-up row simulates the bias schematic alone. The model rows compare the Python model, fed the core loop bench on the drawn core, with the macro; the project's three validation rows compare it with the core loop bench on patched copies of the schematic core. Each row holds over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and the offset rows over ten fixed-seed mismatch samples at each corner. The offset, supply step, tone and transfer benches run the sequencer's gate netlist in Icarus through d_cosim, and the wake-up and supply current benches run it as transistors of the kit's cells. The sequencer rows come from its Icarus benches and from its layout in the kit's stock OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual input offset of the macro, the error of OUT referred to SENSP - SENSN, untrimmed, worst of a fixed-seed mismatch run, extracted core | at most 100 | 31.603 | uV | slow sample 10 | 1.0693 | 31.603 | met on the schematic |
-| Residual input offset, stretch goal, same conditions | at most 25 | 31.603 | uV | slow sample 10 | 1.0693 | 31.603 | missed on the schematic (stretch) |
-| Power-down release until the output stays within 2 mV of its final value | at most 60 | 31.855 | us | slow | 23.579 | 31.855 | met on the schematic |
-| Time of the READY rise less the settling time | at least 0 | 10.148 | us | slow | 10.148 | 18.422 | met on the schematic |
-| Rejection of a 13 kHz, 50 mVpp tone on VDD, referred to the input, extracted core | at least 40 | 78.467 | dB | slow | 78.467 | 80.69 | met on the schematic |
-| Change of the settled offset after a 100 mV supply step | at most 20 | 0.1424 | uV | fast | 0.0351 | 0.1424 | met on the schematic |
-| Active current from VDD and VDDD | at most 200 | 77.578 | uA | tt | 77.578 | 77.578 | met on the schematic |
-| Power-down current from VDD and VDDD | at most 1000 | 556.69 | nA | fast | 62.177 | 556.69 | met on the schematic |
-| Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 | 0.6756 | mV | tt | 0.6756 | 0.6756 | met on the schematic |
-| Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 | 1.0548 | mV | fast | 0.19761 | 1.0548 | met on the schematic |
-| Phase margin of the gain-20 loop with the switches held in phase 1 | at least 45 | 75.333 | deg | fast | 75.333 | 77.829 | met on the schematic |
-| Phase margin of the gain-20 loop with the switches held in phase 2 | at least 45 | 56.196 | deg | fast | 56.196 | 58.736 | met on the schematic |
-| Bias start-up from every node at zero to 90% of its final current | at most 10 | 1.1477 | us | slow | 0.91291 | 1.1477 | met on the schematic |
-| Model against transistors, nominal residual, as a fraction of the larger of 20% and 3 uV | at most 1 | 0.0178 | fraction of band | tt | 0.0178 | 0.0178 | met on the schematic |
-| Model against transistors, 5 mV threshold shift on one main-pair device | at most 1 | 0.2418 | fraction of band | tt | 0.2418 | 0.2418 | met on the schematic |
-| Model against transistors, 5 mV threshold shift on one null-pair device | at most 1 | 0.4187 | fraction of band | tt | 0.4187 | 0.4187 | met on the schematic |
-| Input noise at 1 kHz, a .noise estimate of the frozen phase | at most 60 | 122.68 | nV/rtHz | fast | 95.757 | 122.68 | missed on the schematic (stretch) |
+| Residual input offset of the macro, the error of OUT referred to SENSP - SENSN, untrimmed, worst of a fixed-seed mismatch run | at most 100 | 13.985 | uV | fast sample 8 | 1.9772 | 13.985 | met |
+| Residual input offset, stretch goal, same conditions | at most 25 | 13.985 | uV | fast sample 8 | 1.9772 | 13.985 | met (stretch) |
+| Power-down release until the output stays within 2 mV of its final value | at most 60 | 31.844 | us | slow | 23.589 | 31.844 | met |
+| Time of the READY rise less the settling time | at least 0 | 10.158 | us | slow | 10.158 | 18.413 | met |
+| Rejection of a 13 kHz, 50 mVpp tone on VDD, referred to the input | at least 40 | 77.817 | dB | slow | 77.817 | 80.115 | met |
+| Change of the settled offset after a 100 mV supply step | at most 20 | 0.1053 | uV | slow | 0.0446 | 0.1053 | met |
+| Active current from VDD and VDDD | at most 200 | 77.593 | uA | tt | 77.593 | 77.593 | met |
+| Power-down current from VDD and VDDD | at most 1000 | 556.78 | nA | fast | 62.172 | 556.78 | met |
+| Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 | 0.7321 | mV | tt | 0.7321 | 0.7321 | met |
+| Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 | 1.1177 | mV | fast | 0.23095 | 1.1177 | met |
+| Phase margin of the gain-20 loop with the switches held in phase 1, worst of OUT at 0.3, 1.5 and 2.5 V | at least 45 | 71.621 | deg | fast | 71.621 | 74.362 | met |
+| Phase margin of the gain-20 loop with the switches held in phase 2, worst of OUT at 0.3, 1.5 and 2.5 V | at least 45 | 52.393 | deg | fast | 52.393 | 55.108 | met |
+| Bias start-up from every node at zero to 90% of its final current | at most 10 | 1.1477 | us | slow | 0.91292 | 1.1477 | met |
+| Model against transistors, nominal residual, as a fraction of the larger of 20% and 3 uV | at most 1 | 1.0525 | fraction of band | tt | 1.0525 | 1.0525 | missed, listed in `signoff/pending` |
+| Model against transistors, 5 mV on the whole INN side of the main pair | at most 1 | 1.3769 | fraction of band | tt | 1.3769 | 1.3769 | missed, listed in `signoff/pending` |
+| Model against transistors, 5 mV on the whole NP side of the null pair | at most 1 | 1.7053 | fraction of band | tt | 1.7053 | 1.7053 | missed, listed in `signoff/pending` |
+| Input noise at 1 kHz, a .noise estimate of the frozen phase | at most 60 | 122.68 | nV/rtHz | fast | 95.754 | 122.68 | missed (stretch) |
 | Self-checking sequencer bench around the reference model, power-down in mid-count included | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Outputs that are unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Violations after detailed routing in the kit's stock OpenROAD flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners with a 5% derate | at least 0 | 1198.6 | ns | tt | 1198.6 | 1198.6 | met |
 | Worst hold slack at the slow and fast corners with a 5% derate | at least 0 | 0.12079 | ns | tt | 0.12079 | 0.12079 | met |
 | Power-up with PD held low and the flops starting in the READY state: READY waits for the whole count | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| Model against the core loop bench, change with S4's NMOS dummy removed, within 20% of the bench's change (project's row) | at most 1 | 0.0019 | fraction of band | tt | 0.0019 | 0.0019 | met |
+| Model against the core loop bench, change with S6's NMOS dummy removed (project's row) | at most 1 | 0.6263 | fraction of band | tt | 0.6263 | 0.6263 | met |
+| Model against the core loop bench, change from 20 fF on the null output under 5 mV of raw null offset (project's row) | at most 1 | 0.5167 | fraction of band | tt | 0.5167 | 0.5167 | met |
 
-The input noise is a .noise estimate with the switches held in each phase, and the worse phase is printed. The two stretch rows are missed. The offset misses 25 uV at one sample of each corner, where the gain network's mismatch sets most of the figure (its share is -27.1 uV of the 31.6 uV at slow sample 10), and the held-phase noise estimate counts the amplifiers' flicker noise in full.
+The offset meets its stretch goal at every sample. At the worst sample (fast, sample 8) the offset bench gives -7.0 uV of the -14.0 uV to the gain network and -7.0 uV to the amplifier (its input error of +6.7 uV through the noise gain of 21/20); the network's share is at most 11.3 uV over the thirty samples, against 27.1 uV with the first cut's R1 and R3 of 4 units. The input noise is a .noise estimate with the switches held in each phase, and the worse phase is printed; it counts the amplifiers' flicker noise in full. The model follows the macro's change under both 5 mV shifts within 17%, but sits 3.2 to 5.1 uV below the macro's residual, against a band of 3 uV, so its three rows are missed.
 
 The core's own configuration, `signoff run signoff/ducaz_core.toml`, passes DRC, LVS and extraction of the drawn core and judges its offset row on the extracted core in its gain-20 loop, with the other blocks as schematics and the phases from the bench.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual input offset of the extracted auto-zero core in its gain-20 loop, the error of OUT referred to the input, untrimmed, worst of a fixed-seed mismatch run | at most 100 | 16.349 | uV | fast sample 9 | 1.0472 | 16.349 | met |
+| Residual input offset of the extracted auto-zero core in its gain-20 loop, the error of OUT referred to the input, untrimmed, worst of a fixed-seed mismatch run | at most 100 | 11.994 | uV | slow sample 3 | 0.6086 | 11.994 | met |
 
-That run ended in SIGNOFF PASS for both configurations and took 2302 s in all (the macro's specification check 1805 s, its faults 198 s, the core's configuration about 290 s). The four planted faults were caught: the Miller capacitor at a quarter of its area (phase margin row), READY cleared by PD alone (sequencer bench), the hold capacitor Cn2 at a tenth of its area (model rows), and the reference switch S6 with its two clock lines crossed (LVS of the core). `signoff/pending` lists the two missed stretch rows with their best figures and a recorded case outside CI, in which the model does not predict the offset shift from 20 fF added on the null output. Block figures, design failures and recorded cases are in `doc/design_notes.md`, the review findings in `doc/design_review.rst`, and the datasheet in `doc/datasheet.md`.
+The gain network's configuration, `signoff run signoff/ducaz_gain_network.toml`, passes DRC, LVS and extraction of the drawn network. Its locked row stays unjudged, because signoff refuses a deck that does not use {vdd} and the network has no supply; it stays open in `signoff/pending` with a reason that starts with `tool:`, and the project's own row on the same figure stands in.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Offset of the drawn network at the pins, 21/20 of V(INP) - V(INN) with OUT at V(REF) + 20 (V(SENSP) - V(SENSN)), SENSN at 0 and 0.3 V (project's row) | at most 20 | 12.600 | uV | slow sample 6 | 0.17729 | 12.600 | met |
+
+That run ended in SIGNOFF OPEN for the macro (the three model rows, listed), SIGNOFF PASS for the core and SIGNOFF OPEN for the network (the tool row, listed), and took 5920 s in all (`make test` 5912 s, of which the macro's specification check 4857 s and its faults 280 s). Only a last line of SIGNOFF PASS is signed off, so the macro and the network are not signed off. The four planted faults were caught: the Miller capacitor at a quarter of its area (phase margin row), READY cleared by PD alone (sequencer bench), the bias reference resistor entered at a tenth of its length (start-up row) and the reference switch S6 with its two clock lines crossed (LVS of the core). `signoff/pending` lists the missed noise stretch row, the three model rows and the network's tool row. Block figures, design failures and recorded cases are in `doc/design_notes.md`, the review findings in `doc/design_review.rst`, and the datasheet in `doc/datasheet.md`.
 
 ## Offset model
 
-`ducaz/model.py` predicts the residual offset from block figures as the sum of three terms, each referred to the pins through the noise gain of 21/20: the finite gain of the null amplifier (the dual-input offset equation, equation 3 of the reference paper, in terms of the hold pair levels), the pedestals of the matched switch pairs on Cm and Cn (its equation 5), and the charge that the null output carries between the hold capacitors as S3 and S5 close. It also estimates the input noise of each held phase from the noise of the two amplifiers and of the gain network. The `model` bench measures every parameter at the corner on the extracted core, runs the macro's offset transient nominal and with a 5 mV threshold shift on one main and one null primary-pair device, and prints the three agreement figures of the specification. The design notes give the terms, the figures and the recorded 20 fF case, which the model does not predict.
+`ducaz/model.py` predicts the residual offset from block figures, phase by phase: the finite gain of the null amplifier (the dual-input offset equation, equation 3 of the reference paper, in terms of the hold pair levels), the pedestals of the matched switch pairs on Cn and Cm (its equation 5), the part of each step on Cn1 that the null's self-zero leaves at the end of phase 1, the part of the main's correction left at the end of phase 2, the input error with which the null returns each step on Cm1 in phase 2, and the charge that the input switches move through the gain network. Each phase's average input error is referred to the pins through the noise gain of 21/20. The model also estimates the input noise of each held phase from the noise of the two amplifiers and of the gain network.
 
+The `model` bench runs the core in its gain-20 loop, driven by the phase driver, on the drawn core and on five patched copies of the schematic core, and reads there every parameter, the bench's own residual and its split between the phases. It then runs the macro's offset transient nominal and with 5 mV on a whole side of the main and of the null primary pair. The model follows the core loop bench's change within 20% in the three validation cases of the project's own (a reference switch without its NMOS dummy, each of S4 and S6, and 20 fF more on the null output), and follows both of the macro's 5 mV shifts within 17%, but it sits 3.2 to 5.1 uV below the macro's residual, so the specification's three model rows are missed and listed in `signoff/pending`. The design notes give the terms, each case and the attempts.
 
 ## Layout
 
@@ -119,7 +131,7 @@ The project needs ngspice 45, xschem, Yosys, Icarus Verilog, Magic, KLayout, Ope
 | `make layout` | draws the auto-zero core with Magic from `layout/ducaz_core.tcl` into `build/layout/ducaz_core.gds` (also part of `make`) |
 | `make network-layout` | draws the gain network with Magic from `layout/ducaz_gain_network.tcl` and adds the rppd units' EXTBlock layer with KLayout, into `build/layout/ducaz_gain_network.gds` (also part of `make`) |
 | `make png` | renders the layout pictures `doc/ducaz_core_layout.png` and `doc/ducaz_gain_network_layout.png` from the GDS |
-| `make records` | runs the recorded cases that no row holds (forced hold capacitors, late VDD, VDD dropout, VDDD absent, the mismatch draws of both sequencer netlists, the 50 uV readback, the model with 20 fF added on the null output) |
+| `make records` | runs the recorded cases that no row holds (forced hold capacitors, late VDD, VDD dropout, VDDD absent, the mismatch draws of both sequencer netlists, the 50 uV readback) |
 | `make crossings` | runs every block bench at tt, slow, fast and the five crossings of the supply, temperature and passive ranges, with each corner's figures in `build/records/crossings/CORNER/spec/table.md` |
 | `make datasheet` | runs the held-phase supply rejection and noise sweeps at tt and redraws the datasheet curves in `doc/` from them and from the last sign-off run in `build/signoff/ducaz` (needs matplotlib) |
 | `make redraw-check` | compares the netlist of every redrawn leaf with the one that its schematic wrote before the redraw, device for device |

@@ -33,6 +33,22 @@ The sequencer runs on VDDD from CLK and makes the two phases and READY. The phas
 | OUT | output | 0.3 to 2.5 V into 5 pF | 0.5 V plus 20 times the input |
 | READY | output | VDDD logic | high once OUT has settled after wake-up |
 
+### Pin currents
+
+The gain network stays connected in power-down, so REF feeds R4 and R3 into SENSP in both states, and when the macro is active OUT feeds R2 and R1 into SENSN. Count these currents in the shunt's and the reference's budgets; the power-down row below counts VDD and VDDD only. Currents are into the pin, averaged over two clock periods, with SENSP at 50 mV and SENSN at 0 V, so OUT sits at 1.5 V; the output ripple is OUT's peak-to-peak swing over the same two periods. Figures from the `supply` bench (extracted core and network) in the fresh-clone CI run of commit 6b2efa7.
+
+| Pin | State | tt | slow | fast | Unit |
+|---|---|---|---|---|---|
+| REF | power-down | 2142 | 1967 | 2343 | nA |
+| REF | active | 2142 | 1967 | 2343 | nA |
+| SENSP | power-down | -2142 | -1967 | -2343 | nA |
+| SENSP | active | -2142 | -1967 | -2343 | nA |
+| SENSN | power-down | -0.12 | -0.17 | -1.20 | nA |
+| SENSN | active | -7143 | -6565 | -7810 | nA |
+| OUT ripple at the 250 kHz clock | active | 3220 | 4218 | 2740 | uVpp |
+
+The SENSN current in the active state is (OUT - SENSN) / (R1 + R2), so it follows the output. The ripple is the clock's kick at the output, at its frequency and harmonics; an ADC that samples OUT should sample at a fixed phase of CLK or average over whole clock periods.
+
 ## Operating conditions
 
 | Quantity | Least | Typical | Greatest | Unit |
@@ -50,32 +66,32 @@ Note that each phase lasts half a clock period, so the clock's duty cycle sets t
 
 ## Electrical characteristics
 
-Each row is a row of the specification, with its limit, and the least, typical and greatest figure over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and over ten fixed-seed mismatch samples at each corner where the row has samples. Typical is the tt figure, or the median of the ten tt samples. Every figure comes from one sign-off run, `signoff run signoff/ducaz.toml` in the fresh-clone CI run of commit 4884dbd. "Extracted core" means that the auto-zero core is simulated from its drawn layout, extracted C only, with the other blocks from their schematics. The sequencer runs as its gate netlist in Icarus, except in the wake-up and supply current rows, where it runs as transistors of the kit's cells.
+Each row is a row of the specification, with its limit, and the least, typical and greatest figure over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and over ten fixed-seed mismatch samples at each corner where the row has samples. Typical is the tt figure, or the median of the ten tt samples. Every figure comes from one sign-off run, `signoff run signoff/ducaz.toml` in the fresh-clone CI run of commit 6b2efa7. "Extracted core and network" means that the auto-zero core and the gain network are simulated from their drawn layouts, extracted C only, with the other blocks (bias, phase driver, output stage) from their schematics. The sequencer runs as its gate netlist in Icarus, except in the wake-up and supply current rows, where it runs as transistors of the kit's cells.
 
 | Parameter | Conditions | Least | Typical | Greatest | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
-| Residual input offset | error of OUT referred to SENSP - SENSN, untrimmed, worse of SENSN at 0 V and 0.3 V | 1.07 | 10.3 | 31.6 | at most 100 (stretch 25) | uV | extracted core |
-| Wake-up time | PD release until OUT stays within 2 mV of its final value | 23.6 | 27.6 | 31.9 | at most 60 | us | extracted core |
-| READY after settling | READY rise less the wake-up time | 10.1 | 14.4 | 18.4 | at least 0 | us | extracted core |
-| Supply rejection | 13 kHz, 50 mVpp on VDD, referred to the input | 78.5 | 80.7 | 80.7 | at least 40 | dB | extracted core |
-| Offset change after a supply step | 100 mV step within 3.0 to 3.6 V | 0.035 | 0.115 | 0.142 | at most 20 | uV | extracted core |
-| Active supply current | VDD plus VDDD, clock running, tt only | | 77.6 | | at most 200 | uA | extracted core |
-| Power-down supply current | VDD plus VDDD, clock running | 62.2 | 88.0 | 557 | at most 1000 | nA | extracted core |
-| Transfer error | OUT against 0.5 V + 20 (SENSP - SENSN), inputs -10 to 100 mV, SENSN 0 and 0.3 V | 0.198 | 0.676 | 1.05 | at most 5 | mV | extracted core |
-| Phase margin, phase 1 held | gain-20 loop, Tian's method | 75.3 | 76.9 | 77.8 | at least 45 | deg | extracted core |
-| Phase margin, phase 2 held | gain-20 loop, Tian's method | 56.2 | 57.9 | 58.7 | at least 45 | deg | extracted core |
+| Residual input offset | error of OUT referred to SENSP - SENSN, untrimmed, worse of SENSN at 0 V and 0.3 V | 1.98 | 6.36 | 14.0 | at most 100 (stretch 25) | uV | extracted core and network |
+| Wake-up time | PD release until OUT stays within 2 mV of its final value | 23.6 | 27.6 | 31.8 | at most 60 | us | extracted core and network |
+| READY after settling | READY rise less the wake-up time | 10.2 | 14.4 | 18.4 | at least 0 | us | extracted core and network |
+| Supply rejection | 13 kHz, 50 mVpp on VDD, referred to the input | 77.8 | 80.0 | 80.1 | at least 40 | dB | extracted core and network |
+| Offset change after a supply step | 100 mV step within 3.0 to 3.6 V | 0.045 | 0.045 | 0.105 | at most 20 | uV | extracted core and network |
+| Active supply current | VDD plus VDDD, clock running, tt only | | 77.6 | | at most 200 | uA | extracted core and network |
+| Power-down supply current | VDD plus VDDD, clock running | 62.2 | 88.0 | 557 | at most 1000 | nA | extracted core and network |
+| Transfer error | OUT against 0.5 V + 20 (SENSP - SENSN), inputs -10 to 100 mV, SENSN 0 and 0.3 V | 0.231 | 0.732 | 1.12 | at most 5 | mV | extracted core and network |
+| Phase margin, phase 1 held | gain-20 loop, Tian's method, worst of OUT at 0.3, 1.5 and 2.5 V | 71.6 | 73.4 | 74.4 | at least 45 | deg | extracted core and network |
+| Phase margin, phase 2 held | gain-20 loop, Tian's method, worst of OUT at 0.3, 1.5 and 2.5 V | 52.4 | 54.2 | 55.1 | at least 45 | deg | extracted core and network |
 | Bias start-up | every node at zero, to 90% of the final current | 0.913 | 1.01 | 1.15 | at most 10 | us | bias schematic |
-| Input noise at 1 kHz | .noise of the worse held phase | 95.8 | 109 | 123 | at most 60 (stretch) | nV/rtHz | extracted core |
-| Model against transistors, nominal | model error over the larger of 20% and 3 uV, tt | | 0.018 | | at most 1 | fraction of band | model and extracted core |
-| Model against transistors, main-pair shift | 5 mV threshold shift on one main primary-pair device, tt | | 0.242 | | at most 1 | fraction of band | model and extracted core |
-| Model against transistors, null-pair shift | 5 mV threshold shift on one null primary-pair device, tt | | 0.419 | | at most 1 | fraction of band | model and extracted core |
+| Input noise at 1 kHz | .noise of the worse held phase | 95.8 | 109 | 123 | at most 60 (stretch) | nV/rtHz | extracted core and network |
+| Model against transistors, nominal | model error over the larger of 20% and 3 uV, tt | | 1.05 | | at most 1 | fraction of band | model and extracted core and network, missed |
+| Model against transistors, main-pair shift | 5 mV on the whole INN side of the main primary pair, tt | | 1.38 | | at most 1 | fraction of band | model and extracted core and network, missed |
+| Model against transistors, null-pair shift | 5 mV on the whole NP side of the null primary pair, tt | | 1.71 | | at most 1 | fraction of band | model and extracted core and network, missed |
 | Sequencer bench failures | self-checking Icarus bench, power-down in mid-count included | | 0 | | at most 0 | failures | RTL |
 | Unknown outputs after reset | Icarus, RTL and gate netlist | | 0 | | at most 0 | outputs | gate netlist |
 | Routing violations | kit's stock OpenROAD flow | | 0 | | at most 0 | violations | sequencer layout |
 | Setup slack | slow and fast Liberty, 5% derate | | 1198.6 | | at least 0 | ns | sequencer layout |
 | Hold slack | slow and fast Liberty, 5% derate | | 0.121 | | at least 0 | ns | sequencer layout |
 
-The residual offset meets its limit at every sample. The stretch goal of 25 uV is missed by one sample at each corner (30.8, 31.6 and 30.4 uV at tt, slow and fast), where the gain network's resistor mismatch sets most of the figure (-27.1 uV of the 31.6 uV at slow sample 10). The input noise misses its stretch goal of 60 nV/rtHz, because the held-phase estimate counts the amplifiers' flicker noise in full. The worst power-down current is at fast, 105 C, where the hv devices leak.
+The residual offset meets its limit and its stretch goal of 25 uV at every sample: the worst is 14.0 uV (fast, sample 8), of which the offset bench gives -7.0 uV to the gain network and -7.0 uV to the amplifier (its input error of +6.7 uV through the noise gain of 21/20). The input noise misses its stretch goal of 60 nV/rtHz, because the held-phase estimate counts the amplifiers' flicker noise in full. The worst power-down current is at fast, 105 C, where the hv devices leak. The Python model of the offset misses the three model rows: it follows the macro's change under both 5 mV shifts within 17%, but sits 3.2 to 5.1 uV below the macro's residual, against a band of 3 uV.
 
 ## Power-down, phases and READY
 

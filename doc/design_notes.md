@@ -206,7 +206,25 @@ One offset sample at tt costs these, in ngspice's user time for the 124 us deck 
 
 So the 3 s target is met only by the schematic at trtol 7, which stalls now and then. The extracted core and trtol 1 each cost about 1.5 times.
 
-The last fresh-clone CI run (commit 4884dbd, with the model bench, four faults and the wake bench cut to 80 us) took 2302 s in all: the macro's specification check 1805 s, its faults 198 s and the core's configuration about 290 s. Its runs, eight at a time and each on one thread, took these wall times.
+**CI time with the drawn network.** The fresh-clone CI run of commit 6b2efa7 took 5920 s in all, 98.7 minutes against the 120-minute limit and far above the 30 minutes aimed at: `make test` took 5912 s with 39,932 s of user and 183 s of system CPU, of which the macro's specification check 4857 s, its faults 280 s, the core's configuration about 750 s and the network's about 30 s. Its runs, eight at a time and each on one thread, took these wall times, which bound each run's CPU seconds from above; the model bench prints its own CPU seconds.
+
+| Bench | Runs | Wall time of one run (s) | Sum (s) |
+|---|---|---|---|
+| offset | 30 | 537 to 743 | 18809 |
+| psrr | 3 | 1376 to 1483 | 4266 |
+| model | 1, ten ngspice runs four at a time | 1137 | 3372 of CPU (three macro transients 440 to 454, six core loop decks 305 to 434, noise 13) |
+| wake | 3 | 684 to 811 | 2262 |
+| transfer | 3 | 672 to 729 | 2130 |
+| supply_step | 3 | 639 to 669 | 1965 |
+| supply | 3 | 305 to 369 | 981 |
+| stability | 3 | 206 to 231 | 662 |
+| noise, startup, flow | 7 | 4 to 89 | 287 |
+| core_offset (core configuration) | 30 | 147 to 213 | 5294 |
+| network_offset (network configuration) | 30 | 1 to 2 | 29 |
+
+No macro transient was added: the network's bench is an operating point, and the validation cases run on the core loop bench inside the model bench. What grew is the cost of each macro transient. An offset sample at tt took 376 s alone with KLU and the drawn network, and 537 to 743 s with eight runs side by side, against 195 to 380 s in the run of commit 4884dbd; the psrr, wake, transfer and supply decks grew alike. The drawn network's extraction carries 282 floating rppd body nets coupled by 1335 capacitors (see below). Not tried yet: extracting the network with each unit's body joined to VSS, as the schematic ties it, which made a sample as fast as with the schematic when those capacitors were left out by hand; and running the model bench's ten decks eight at a time in place of four, which would cut its 1137 s of wall time to about 650 s.
+
+The fresh-clone CI run before the network was drawn (commit 4884dbd, with the model bench, four faults and the wake bench cut to 80 us) took 2302 s in all: the macro's specification check 1805 s, its faults 198 s and the core's configuration about 290 s. Its runs, eight at a time and each on one thread, took these wall times.
 
 | Bench | Runs | Wall time of one run (s) | Sum (s) |
 |---|---|---|---|
@@ -314,33 +332,76 @@ The held-phase transfer error is about 21 times the main amplifier's raw offset,
 
 ## Offset model
 
-`ducaz/model.py` gives the macro's residual offset as the sum of three terms, each the average of V(INP) - V(INN) that it causes, referred to the pins through the noise gain of 21/20.
+`ducaz/model.py` gives the amplifier's average input error, V(INP) - V(INN), in each phase as a sum of terms, and refers the period average to the pins through the noise gain of 21/20 with the sign that the loop gives. Each term reads like its equation.
 
-| Term | Equation | Source of its parameters |
+| Term | Equation | Phases |
 |---|---|---|
-| Finite null gain | (V(Cm1) - V(Cm2) - V(Cn1) + V(Cn2)) / A_n,p, the dual-input offset equation of the reference paper (its equation 3) in level form, since the null drives the Cm pair to alpha_m v_os,m and the Cn pair to alpha_n v_os,n | hold pair levels at the end of each phase, A_n,p from the null copy |
-| Injection | v_c,n / alpha_n - v_c,m / (2 alpha_m), the reference paper's equation 5, with the Cm pedestal held through phase 1 only and on the main's negative auxiliary input | pair steps as the matched switches open |
-| Charge sharing | Q1 / (gm_n T/2) - Q2 / (2 gm_n T/2), where Q1 and Q2 are the charges that land on Cn1 and Cm1 as S3 and S5 close, each moved by Cp times any change of the level difference | pair steps within 5 ns of closing, Cp from the copy's devices and the extracted wiring |
+| Finite null gain | (V(Cm1) - V(Cm2) - V(Cn1) + V(Cn2)) / A_n,p, the reference paper's equation 3 in level form | both |
+| Cn pedestal | (v_Cn1,open - v_Cn2,open) / alpha_n, its equation 5 for the Cn pair, which sets the null's zero through phase 2 and so the main's correction in phase 1 too | both |
+| Self-zero remainder | e_n / alpha_n, with e_n = q s_n / (1 - q) and q = exp(-(T/2 - t_s) / tau_n): in phase 1 S2 shorts the null's primary input, so only its aux pair drives Cn1 and Cp, tau_n = (C + Cp) / (gm_n / alpha_n + gm_n / A_n,p); s_n is the net step of V(Cn1) over a period (S3 opens, Cn1 held, S3 closes, read t_s after the edge) | both |
+| Cm pedestal | -(v_Cm1,open - v_Cm2,open) / alpha_m, held on the main's aux input through phase 1; in phase 2 the null returns it | phase 1 |
+| Main correction remainder | -d_m / alpha_m, with d_m = k s_m / (1 - k), and k from the 2 by 2 state matrix of Cm1 and the input error in phase 2: the null charges Cm1 and Cp with gm_n y, and the gain-20 loop brings y to -d / alpha_m with its own time constant | phase 1 |
+| Cm1 charge | -(C + Cp) s_m / (gm_n T/2): the null moves Cm1 only with gm_n times its input error, so over phase 2 the error integrates to the charge that returns the net step s_m | phase 2 |
+| Input switches | -(21/20) (Z_INP Q_INP - Z_INN Q_INN) / T: the charge that S1 and S2 move each period, through the network's source impedance at each input | at the pins |
 
-The term that the corners work found is folded into the charge-sharing term. The null output swings 42 to 49 mV while it floats in the non-overlap gap, so the level it carries across is set by that swing and not by the raw offsets, and the charge that lands within 5 ns is the measured one, not Cp times the level.
+The first cut's model returned the charge that lands on Cn1 as S3 closes through the null's primary input for the whole period. In phase 1 S2 shorts that input, so the self-zero loop removes the charge through the aux pair, and only what is left at the end of phase 1 counts. Its weight lay near 1/alpha_n by chance, so that term cancelled the Cn pedestal, and a constant of -3 uV would have met its three rows (design review, findings 26 and 27).
 
-The bench `model` (`benches/model/run.py`) runs five decks side by side at the corner, on signoff's header and netlist with the extracted core. The core bench (`injection`) runs the core in its loop with bench phases, measures the pedestals, the closing steps, the pair levels, the null gain and the raw offsets of two amplifier copies, and shifts XMINPA of each copy by 5 mV for the change of its raw offset. The noise deck gives each amplifier's input noise and the gain network's at 1 kHz. The three macro transients are the `offset` deck, nominal and with 5 mV on two fingers of the drawn main pair on the INN side and of the drawn null pair on the NP side, which is one schematic device (XMINPA). Each row compares the model with the macro's residual in its first window (SENSN at 0 V, where the blocks are characterised).
+Each term has a known-answer test in `tests/test_model.py`, and the dual-input offset equation is tested on the reference paper's Table 1 gains (81.4, 65.6, 79.6 and 71.2 dB) with every offset at 5 mV, where it gives 5.65 uV. Each of these mutations of `ducaz/model.py`, made on a copy, fails the model's tests (`python3 -m pytest -q tests/test_model.py`, 38 tests):
 
-| Case | Model (uV) | Macro (uV) | Agreement (fraction of band) |
-|---|---|---|---|
-| Nominal | -3.19 | -3.14 | 0.018 |
-| 5 mV on the main pair (raw offset +1.24 mV) | -5.11 | -4.39 | 0.242 |
-| 5 mV on the null pair (raw offset +1.23 mV) | +0.58 | -0.68 | 0.419 |
+| Mutation | Tests that fail |
+|---|---|
+| Cp dropped from the level change that Cp shares onto Cn1 and Cm1 | 2: `test_sharing_follows_the_level_change`, `test_main_shift_moves_the_steps_the_other_way` |
+| The sign of that Cp share flipped | the same 2 |
+| Cp dropped from the Cm1 charge term | 3: `test_cm1_charge_term`, `test_cp_adds_to_the_charge_returned`, `test_phase_errors_are_the_sums_of_the_terms` |
+| Cp subtracted in the Cm1 charge term | the same 3 |
+| Cp dropped from the self-zero time constant | 5, `test_self_zero_time` among them |
+| The Cm1 charge term left out of the sum | 1: `test_phase_errors_are_the_sums_of_the_terms` |
+| Cn1 and Cn2 swapped in the Cn pedestal (the step before and after) | 3: `test_cn_pedestal_term`, `test_phase_errors_are_the_sums_of_the_terms`, `test_sign_of_the_pedestal_counts` |
+| The model's change and the bench's change swapped in the band of a validation row | 1: `test_change_error` |
+| INP and INN swapped in the input-switch term | 3: `test_input_switch_term`, `test_input_switch_term_sign`, `test_residual_is_the_period_average_through_the_noise_gain` |
 
-These figures come from the `model` bench in the fresh-clone CI run of commit 4884dbd, extracted core. The run before the leaf redraw gave the same macro figures and a model 0.01 uV different. The model gets the direction of both shifts right and their size about 50% too large. A_n,p is 23,500, alpha_m 5.03 and alpha_n 9.96, and Cp is 11.0 fF (5.2 fF of devices and 5.8 fF of wiring). The extracted null output couples 187 aF to PHI1B, 163 aF to PHI1, 131 aF to PHI2B, 88 aF to PHI2, 70 aF to PHI1R and 52 aF to PHI1RB.
+**Core loop bench.** The `injection` deck runs the core in its gain-20 loop driven by the phase driver (`benches/core_phases_driver.spice`), its VDDD side fed as the sequencer does, and reads each hold node's step at quiet points before and after each clock edge. With the drawn core it reads -5.68 uV, and the macro -5.50 uV (`model`, tt, no mismatch). With the bench phases of the first cut it had read +2.34 uV against the macro's -3.14 uV. The core configuration's own offset bench (`core_offset`) keeps the bench phases (`benches/core_phases_bench.spice`): with the phase driver one sample at tt took 587 s against 214 s with the bench phases (one thread each, other runs sharing the cores), so the thirty samples of CI would cost about three hours of CPU more. The core decks of the model take the gain network's schematic: the drawn network's extraction made Sparse 1.3 spend 66 of 108 s in factoring over the ten microseconds before release, against 2.6 of 21.5 s with the schematic, and KLU did not help there (159 s, five times the iterations).
 
-Note that the core bench's own residual, +2.34 uV, differs from the macro's -3.14 uV, while the model evaluated on that bench's figures lands on the macro's. The bench's phases have ideal edges and the macro's come from the phase driver, so part of the agreement may be chance, and the next case shows it. The bench itself does not bear out the model's phase weighting either. Its average V(INP) - V(INN) is -3.24 uV in phase 1 and -0.09 uV in phase 2, while the model's Cm pedestal term alone puts +8.4 uV in phase 1. Its Cn terms nearly cancel, because the step as S3 and S4 close (+49.5 uV) undoes the pedestal as they open (-50.5 uV).
+The model must first match the bench that feeds it. These are the period averages and the phase averages of the input error referred to the pins, in uV, from the `model` bench at tt, which runs the core loop bench on the extracted core and on five copies of the schematic core (no mismatch).
 
-**20 fF on the null output.** With 20 fF added on the null output in every deck (`make records`, `model` with `extra_nout` at 20 fF, tt, extracted core), the macro's residual moves from -3.14 to -3.92 uV, a shift of -0.78 uV, and the core bench's own residual moves by -0.71 uV. The model moves from -3.18 to -2.35 uV, +0.83 uV, so it misses this shift in sign. The added capacitance halves the null output's swing in the gap (18 mV in place of 42 mV), the pedestals (-26 in place of -50 uV) and the charge that lands on Cn1, and the model's terms each move by more than the whole shift. The case stays in `signoff/pending`.
+| Core loop bench | Bench residual | Model residual | Bench phase 1 | Model phase 1 | Bench phase 2 | Model phase 2 |
+|---|---|---|---|---|---|---|
+| Drawn core | -5.68 | -8.66 | +6.91 | +3.06 | -17.89 | -20.01 |
+| Schematic core | -0.78 | +1.88 | +6.91 | +6.93 | -8.39 | -3.09 |
+| S6 without its NMOS dummy | +17.74 | +22.72 | +43.70 | +51.90 | -8.19 | -6.43 |
+| S4 without its NMOS dummy | -23.95 | -21.29 | -16.21 | -16.19 | -31.57 | -26.27 |
+| 5 mV on the NP side of the null pair | +8.14 | +9.22 | +13.23 | +12.26 | +3.14 | +6.26 |
+| The same with 20 fF on the null output | +31.37 | +30.04 | +30.56 | +28.89 | +32.22 | +31.25 |
 
-The model's input noise at 1 kHz is 109.1 nV/rtHz in phase 1 and 104.0 nV/rtHz in phase 2 (the main amplifier 102.4, the null 98.0 and the network 18.7 nV/rtHz), against 109.1 and 104.7 nV/rtHz from `.noise` of the held phases at tt (`noise`, extracted core). The model's figures come from the `model` bench in the fresh-clone CI run of commit 4884dbd. Both are held-phase estimates, in which the flicker noise that the auto-zero removes is still counted.
+On the drawn core the terms are, at the pins: finite gain -0.01, Cn pedestal +1.15, self-zero remainder +11.71, Cm pedestal -2.55, main correction remainder -2.35, Cm1 charge -16.43 and input switches -0.19 uV. The self-zero leaves 37% of its starting deviation at the end of phase 1 (tau_n 1.82 us against 1.79 us of settling), so the remainder term is the largest but one. The model's error, model less bench, lies between -3.0 and +5.0 uV over the six cases and has no one sign or phase, so no single term carries it.
 
-The planted fault `cn2_tenth` draws Cn2 at a tenth of its area in the layout and the core netlist. The macro's residual becomes +127.8 uV, and the model's injection term moves from +0.94 to +130.1 uV and its charge-sharing term from -4.1 to -126.7 uV, because it converts the pair's closing step to a charge with one hold capacitance for all four. The model then reads +3.4 uV and every agreement row fails (4.87, 4.94 and 4.72 of the band), in the faults check of the fresh-clone CI run of commit 4884dbd.
+**Validation cases.** Each case is a patch in `tests/cases/` that the model bench applies to a copy of the schematic core, and each was sized by one run before it became a row. A third of Cn2, first planned, moved the residual by only 2.2 uV in its sizing run, so S6's NMOS dummy took its place. Each row compares the change from its base case on the core loop bench with the change of the model fed that bench's figures of the changed circuit, within 20% of the bench's change.
+
+| Row | Case, against its base | Bench change (uV) | Model change (uV) | Fraction of band |
+|---|---|---|---|---|
+| `model_change_s6_nmos_dummy_removed` | S6 without its NMOS dummy, against the schematic core | +18.52 | +20.84 | 0.63 |
+| `model_change_s4_nmos_dummy_removed` | S4 without its NMOS dummy, against the schematic core | -23.16 | -23.17 | 0.002 |
+| `model_change_nout_20f` | 20 fF on the null output, both with 5 mV on the NP side of the null pair | +23.22 | +20.82 | 0.52 |
+
+The 20 fF case without a raw offset, recorded before (`make records`, first cut's model), moved the macro by only -0.78 uV, inside every floor; with 5 mV of raw null offset under it the bench moves by 23.2 uV and the model follows within 10%.
+
+**The specification's model rows.** The rows compare the model fed the drawn core's bench with the macro's residual in its first window, nominal and with 5 mV on the whole INN side of the main pair and on the whole NP side of the null pair (eight fingers each, every unit gated by one input), which moves each raw offset by 5.12 mV.
+
+| Case | Model (uV) | Macro (uV) | Model change (uV) | Macro change (uV) | Fraction of band |
+|---|---|---|---|---|---|
+| Nominal | -8.66 | -5.50 | | | 1.05 |
+| 5 mV on the main pair | -15.55 | -11.42 | -6.89 | -5.91 | 1.38 |
+| 5 mV on the null pair | +4.93 | +10.05 | +13.60 | +15.55 | 1.71 |
+
+The model follows both shifts within 17%, but it sits 3.2 to 5.1 uV below the macro in the three cases, as it sits 3.0 uV below its own bench on the drawn core, and the band of these rows is the larger of 20% and 3 uV, so all three are missed. They stay in `signoff/pending` with these figures. Attempts: the first cut's three-term model met them at 0.018, 0.24 and 0.42 through two terms that cancel; the per-phase model of this section misses them at 1.05, 1.38 and 1.71. Not tried: a term for what the reading below finds.
+
+**Where the model misses.** The waveforms of the core loop bench (`core_loop.txt` of each core deck in the run above, the last clock period, read with NumPy) show two things that the model has no term for. First, the Cm pedestal does not move the main's input error as the model's equation 5 term says. From the end of phase 2 to the end of phase 1 the error moves by +0.5 to +1.2 uV (amplifier input) in the four cases whose Cm pair steps by -21.6 to -24.5 uV as S5 and S6 open, where that step over alpha_m predicts +4.3 to +4.9 uV; with S6 without its dummy the error moves by -44.5 uV against -39.0 uV predicted, and with 20 fF on the null output by -2.7 against -2.1 uV. The gap, -3.1 to -5.5 uV in five of the six cases and -0.6 uV in the sixth, tracks neither the pair's step nor its common-mode step. Second, the input error in the 212 ns after S5 closes, which the model leaves out because it reads the closing step there, adds +3.3 uV (at the pins) to phase 2's average on the drawn core, while the rest of phase 2 gives -21.0 uV against the model's -20.0 uV for the whole phase.
+
+These figures come from the `model` bench at tt, run by hand from commit 6b2efa7 (`signoff sim signoff/ducaz.toml model --corner tt`); the CI run of that commit gives the same rows. A null gm of 33.0 uS, A_n,p of 23,500, alpha_m 5.03, alpha_n 9.94, hold capacitance 6.02 pF and Cp 11.4 fF (5.2 fF of devices and 6.2 fF of wiring) feed it.
+
+The model's input noise at 1 kHz is 109.1 nV/rtHz in phase 1 and 104.0 nV/rtHz in phase 2 (the main amplifier 102.4, the null 98.0 and the network 18.7 nV/rtHz), against 109.1 nV/rtHz from `.noise` of the held phases at tt (`noise`, extracted core). Both are held-phase estimates, in which the flicker noise that the auto-zero removes is still counted.
+
+**Planted fault.** The fault `rref_decimal_slip` enters the bias reference resistor 13.2 um long in place of 132 um. The bias then runs far above its current, the start-up bench finds no start-up time and the `bias_startup` row fails at every corner. It replaces `cn2_tenth`, which the first cut's model caught only because that model was wrong.
 
 ## Sequencer flow
 
