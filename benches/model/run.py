@@ -386,7 +386,7 @@ def main():
     # Write the extracted core's bench, the noise deck and the macro's offset decks
     decks = {}
     # The core decks take the gain network's schematic. The drawn network's extraction
-    # holds 282 floating rppd body nets that make Sparse 1.3 factor about twenty times
+    # holds 282 floating rppd body nets that make Sparse 1.3 factor about 25 times
     # slower, and its capacitance at INP and INN bears on no figure that the model reads.
     network = {"ducaz_gain_network"}
     with_core = without_cells(netlist, folder, network, "netlist_without_network.spice")

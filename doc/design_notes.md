@@ -360,7 +360,7 @@ Each term has a known-answer test in `tests/test_model.py`, and the dual-input o
 | The model's change and the bench's change swapped in the band of a validation row | 1: `test_change_error` |
 | INP and INN swapped in the input-switch term | 3: `test_input_switch_term`, `test_input_switch_term_sign`, `test_residual_is_the_period_average_through_the_noise_gain` |
 
-**Core loop bench.** The `injection` deck runs the core in its gain-20 loop driven by the phase driver (`benches/core_phases_driver.spice`), its VDDD side fed as the sequencer does, and reads each hold node's step at quiet points before and after each clock edge. With the drawn core it reads -5.68 uV, and the macro -5.50 uV (`model`, tt, no mismatch). With the bench phases of the first cut it had read +2.34 uV against the macro's -3.14 uV. The core configuration's own offset bench (`core_offset`) keeps the bench phases (`benches/core_phases_bench.spice`): with the phase driver one sample at tt took 587 s against 214 s with the bench phases (one thread each, other runs sharing the cores), so the thirty samples of CI would cost about three hours of CPU more. The core decks of the model take the gain network's schematic: the drawn network's extraction made Sparse 1.3 spend 66 of 108 s in factoring over the ten microseconds before release, against 2.6 of 21.5 s with the schematic, and KLU did not help there (159 s, five times the iterations).
+**Core loop bench.** The `injection` deck runs the core in its gain-20 loop driven by the phase driver (`benches/core_phases_driver.spice`), its VDDD side fed as the sequencer does, and reads each hold node's step at quiet points before and after each clock edge. With the drawn core it reads -5.68 uV, and the macro -5.50 uV (`model`, tt, no mismatch). With the bench phases of the first cut it had read +2.34 uV against the macro's -3.14 uV. The core configuration's own offset bench (`core_offset`) keeps the bench phases (`benches/core_phases_bench.spice`): with the phase driver one sample at tt took 587 s against 214 s with the bench phases (one thread each, other runs sharing the cores), so the thirty samples of CI would cost about three hours of CPU more. The model bench's first run with the drawn network in its core decks stopped at signoff's 30-minute time-out with six core decks unfinished (`model`, tt, by hand from the merged model branch). The core decks of the model now take the gain network's schematic: the drawn network's extraction made Sparse 1.3 spend 66 of 108 s in factoring over the ten microseconds before release, against 2.6 of 21.5 s with the schematic, and KLU did not help there (159 s, five times the iterations).
 
 The model must first match the bench that feeds it. These are the period averages and the phase averages of the input error referred to the pins, in uV, from the `model` bench at tt, which runs the core loop bench on the extracted core and on five copies of the schematic core (no mismatch).
 
