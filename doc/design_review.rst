@@ -467,6 +467,12 @@ plan for the work that followed.
        floating rppd body nets.
      - The whole CI time and each bench's run times, in the design notes,
        Simulation time.
+   * - 44
+     - With PD low through a slow VDD ramp, READY rises before OUT settles,
+       because BIAS_OK rises far below 3.0 V.
+     - Breaks READY outside documented use.
+     - Datasheet, Supply sequencing: hold PD high until VDD is within range.
+     - None.
 
 Planted faults
 --------------

@@ -111,12 +111,12 @@ You can use OUT once READY is high. Before that, OUT overshoots its final value 
 
 ## Supply sequencing
 
-VDD and VDDD can come up in either order. The cases below were run outside the sign-off (`make records`), on the whole macro with the extracted core except the first, which runs the phase driver alone. No specification row holds them.
+VDD and VDDD can come up in either order. Hold PD high until VDD is within 3.0 to 3.6 V. BIAS_OK rises while VDD is still far below its range, so with PD low during a slow VDD ramp, READY can rise before OUT has settled. The cases below were run outside the sign-off (`make records`), on the whole macro with the extracted core except the first, which runs the phase driver alone. No specification row holds them.
 
 | Case | Result |
 |---|---|
 | VDDD at 0 V, VDD ramped | every level shifter settles to its power-down state, the phases are never both high, and the VDD current stays at 0.18 nA (slow) and 2.7 nA (fast) |
-| VDD 100 us after VDDD | OUT settles 35.3 us (slow) and 27.1 us (fast) after VDD starts to rise, and READY rises 12.7 us and 16.9 us after that |
+| VDD ramped in 5 us, 100 us after VDDD, PD low | OUT settles 35.3 us (slow) and 27.1 us (fast) after VDD starts to rise, and READY rises 12.7 us and 16.9 us after that |
 | VDD lost for 20 us while awake | READY stays low during the dropout (at most 6.2 uV), OUT settles 31.2 us (slow) and 24.0 us (fast) after VDD returns, and READY rises 12.8 us and 20.0 us after that |
 | Hold capacitors at 0 V or at VDD before release | OUT settles in 30.7 to 32.7 us over ten slow samples and READY follows 9.3 to 11.3 us later, the same in both cases, because reset shorts the capacitors to VAZ |
 
