@@ -447,10 +447,9 @@ plan for the work that followed.
        past the last string, where no string current flows. Every via
        has at least four cuts. The project's own row holds the same
        figure at 20 uV.
-     - ``offset_residual_budget`` in ``signoff/ducaz_gain_network.toml``
-       (worst 12.6 uV, sample 6, every corner); the count in the design
-       notes, Gain network. The locked row stays open in
-       ``signoff/pending`` with a reason that starts with ``tool:``.
+     - ``offset_residual`` and ``offset_residual_budget`` in
+       ``signoff/ducaz_gain_network.toml`` (worst 12.6 uV, sample 6, every
+       corner); the count in the design notes, Gain network.
    * - 43
      - The sign-off cost about 16,200 CPU-s, and validation transients of
        the macro, the network's bench and a larger network would have taken
