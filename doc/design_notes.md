@@ -224,6 +224,22 @@ So the 3 s target is met only by the schematic at trtol 7, which stalls now and 
 
 No macro transient was added: the network's bench is an operating point, and the validation cases run on the core loop bench inside the model bench. What grew is the cost of each macro transient. An offset sample at tt took 376 s alone with KLU and the drawn network, and 537 to 743 s with eight runs side by side, against 195 to 380 s in the run of commit 4884dbd; the psrr, wake, transfer and supply decks grew alike. The drawn network's extraction carries 282 floating rppd body nets coupled by 1335 capacitors (see below). Not tried yet: extracting the network with each unit's body joined to VSS, as the schematic ties it, which made a sample as fast as with the schematic when those capacitors were left out by hand; and running the model bench's ten decks eight at a time in place of four, which would cut its 1137 s of wall time to about 650 s.
 
+**CI time of commit c1f2c3c.** The fresh-clone CI run of commit c1f2c3c ran the same decks and gave the same figures, and took 2763 s in all: `make test` took 2758 s with 17,920 s of user and 94 s of system CPU, of which the macro's specification check 2174 s, its faults 170 s, the core's configuration about 400 s and the network's about 20 s. The user CPU is still above the 14,400 s aimed at. Each macro run took 40 to 50% of the wall time that it took in the run of commit 6b2efa7, although no deck changed. The cause was not looked into. The wall times below come from each run folder's first and last file times.
+
+| Bench | Runs | Wall time of one run (s) | Sum (s) |
+|---|---|---|---|
+| offset | 30 | 224 to 292 | 7712 |
+| psrr | 3 | 542 to 604 | 1709 |
+| wake | 3 | 346 to 401 | 1138 |
+| transfer | 3 | 269 to 302 | 863 |
+| supply_step | 3 | 256 to 284 | 816 |
+| model | 1, ten ngspice runs four at a time | 606 | 1858 of CPU (three macro transients 231 to 236, six core loop decks 178 to 234, noise 7) |
+| supply | 3 | 148 to 156 | 460 |
+| stability | 3 | 82 to 98 | 266 |
+| noise, startup, flow | 7 | 2 to 66 | 187 |
+| core_offset (core configuration) | 30 | 86 to 109 | 2833 |
+| network_offset (network configuration) | 30 | 0 to 1 | 20 |
+
 The fresh-clone CI run before the network was drawn (commit 4884dbd, with the model bench, four faults and the wake bench cut to 80 us) took 2302 s in all: the macro's specification check 1805 s, its faults 198 s and the core's configuration about 290 s. Its runs, eight at a time and each on one thread, took these wall times.
 
 | Bench | Runs | Wall time of one run (s) | Sum (s) |
