@@ -217,6 +217,7 @@ proc amplifier {p ox oy size map} {
     # Four columns alternate ABBA and BAAB row by row, two columns cross.
     set hs [expr {$sink_w / 4.0}]
     set y [expr {$y0 + $h0 + 0.6 + 0.6 + $hs + 0.6}]
+    set sinkbottom [expr {$y - $hs}]
     set sx [expr {$X + $nx1 + 2.1 + $ws / 2}]
     for {set r 0} {$r < $sink_rows} {incr r} {
         for {set u 0} {$u < $sink_units} {incr u} {
@@ -233,6 +234,15 @@ proc amplifier {p ox oy size map} {
     }
     set nt [expr {$top + 1.8}]
     ring VSS ptap [expr {$X + $nx1}] $oy [expr {$X + $nx2}] $nt
+
+    # Tie the middle of the sinks
+    # The null's sink rows reach more than 20 um from the ring (LU.b), so a
+    # thick-oxide tap runs up the gap between the two middle columns, inside
+    # the rows' ThickGateOx, and its Metal1 joins the ring at the top.
+    set gx [expr {$sx + ($sink_units / 2 - 1) * ($ws + 1.2) + $ws / 2 + 0.6}]
+    rect hvptap [expr {$gx - 0.3}] $sinkbottom [expr {$gx + 0.3}] [expr {$top - 0.6}]
+    rect hvptapc [expr {$gx - 0.15}] [expr {$sinkbottom + 0.15}] [expr {$gx + 0.15}] [expr {$top - 0.75}]
+    rect m1 [expr {$gx - 0.25}] [expr {$sinkbottom + 0.05}] [expr {$gx + 0.25}] [expr {$nt - 0.05}]
     strap VSS [expr {$oy + 0.3}] [expr {$X + $nx1 + 0.15}] [expr {$X + $nx2 - 0.15}]
     strap VSS [expr {$nt - 0.3}] [expr {$X + $nx1 + 0.15}] [expr {$X + $nx2 - 0.15}]
 
