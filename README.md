@@ -31,7 +31,7 @@ bias (constant-gm, start-up, power-down gating) --> VBP, VCP, VCN, VBN, VAZ, BIA
 | OUT | output | 0.3 to 2.5 V into 5 pF | 0.5 V plus 20 times the input |
 | READY | output | VDDD logic | high once the output has settled after wake-up |
 
-The gain network stays connected in power-down: 1.97 to 2.34 uA flows into REF and out of SENSP in both states, 6.6 to 7.8 uA flows out of SENSN when active (OUT at 1.5 V) and at most 1.2 nA in power-down, and OUT ripples by 2.7 to 4.2 mVpp at the clock (`supply` bench at tt, slow and fast, extracted core and network, CI run of commit 6b2efa7; the datasheet's pin current table gives each corner).
+The gain network stays connected in power-down: 1.97 to 2.34 uA flows into REF and out of SENSP in both states, 6.6 to 7.8 uA flows out of SENSN when active (OUT at 1.5 V) and at most 1.2 nA in power-down, and OUT ripples by 2.7 to 4.2 mVpp at the clock (`supply` bench at tt, slow and fast, extracted core and network, CI run of commit 32b16f4; the datasheet's pin current table gives each corner).
 
 OUT and READY are valid only while CLK runs. A stopped clock freezes one phase, and the held correction then drifts with switch leakage.
 
@@ -55,26 +55,26 @@ OUT and READY are valid only while CLK runs. A stopped clock freezes one phase, 
 
 ## Results
 
-The figures below come from one whole sign-off run, `signoff run signoff/ducaz.toml`, made by `.ci/run` in a fresh clone of commit 6b2efa7 with an empty HOME. Every macro bench simulates the auto-zero core and the gain network from their drawn layouts, extracted C only, and the other blocks (bias, phase driver, output stage, the sequencer's kit cells) from their schematics, which signoff reports as "on the schematic". The start-up row simulates the bias schematic alone. The model rows compare the Python model, fed the core loop bench on the drawn core, with the macro; the project's three validation rows compare it with the core loop bench on patched copies of the schematic core. Each row holds over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and the offset rows over ten fixed-seed mismatch samples at each corner. The offset, supply step, tone and transfer benches run the sequencer's gate netlist in Icarus through d_cosim, and the wake-up and supply current benches run it as transistors of the kit's cells. The sequencer rows come from its Icarus benches and from its layout in the kit's stock OpenROAD flow.
+The figures below come from one whole sign-off run, `signoff run signoff/ducaz.toml`, made by `.ci/run` in a fresh clone of commit 32b16f4 with an empty HOME. Every macro bench simulates the auto-zero core and the gain network from their drawn layouts, extracted C only, and the other blocks (bias, phase driver, output stage, the sequencer's kit cells) from their schematics, which signoff reports as "on the schematic". The start-up row simulates the bias schematic alone. The model rows compare the Python model, fed the core loop bench on the drawn core, with the macro; the project's three validation rows compare it with the core loop bench on patched copies of the schematic core. Each row holds over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and the offset rows over ten fixed-seed mismatch samples at each corner. The offset, supply step, tone and transfer benches run the sequencer's gate netlist in Icarus through d_cosim, and the wake-up and supply current benches run it as transistors of the kit's cells. The sequencer rows come from its Icarus benches and from its layout in the kit's stock OpenROAD flow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual input offset of the macro, the error of OUT referred to SENSP - SENSN, untrimmed, worst of a fixed-seed mismatch run | at most 100 | 13.985 | uV | fast sample 8 | 1.9772 | 13.985 | met |
-| Residual input offset, stretch goal, same conditions | at most 25 | 13.985 | uV | fast sample 8 | 1.9772 | 13.985 | met (stretch) |
-| Power-down release until the output stays within 2 mV of its final value | at most 60 | 31.844 | us | slow | 23.589 | 31.844 | met |
-| Time of the READY rise less the settling time | at least 0 | 10.158 | us | slow | 10.158 | 18.413 | met |
-| Rejection of a 13 kHz, 50 mVpp tone on VDD, referred to the input | at least 40 | 77.817 | dB | slow | 77.817 | 80.115 | met |
-| Change of the settled offset after a 100 mV supply step | at most 20 | 0.1053 | uV | slow | 0.0446 | 0.1053 | met |
+| Residual input offset of the macro, the error of OUT referred to SENSP - SENSN, untrimmed, worst of a fixed-seed mismatch run | at most 100 | 13.985 | uV | fast sample 8 | 1.9775 | 13.985 | met |
+| Residual input offset, stretch goal, same conditions | at most 25 | 13.985 | uV | fast sample 8 | 1.9775 | 13.985 | met (stretch) |
+| Power-down release until the output stays within 2 mV of its final value | at most 60 | 31.843 | us | slow | 23.589 | 31.843 | met |
+| Time of the READY rise less the settling time | at least 0 | 10.159 | us | slow | 10.159 | 18.413 | met |
+| Rejection of a 13 kHz, 50 mVpp tone on VDD, referred to the input | at least 40 | 77.817 | dB | slow | 77.817 | 80.114 | met |
+| Change of the settled offset after a 100 mV supply step | at most 20 | 0.1054 | uV | slow | 0.0448 | 0.1054 | met |
 | Active current from VDD and VDDD | at most 200 | 77.593 | uA | tt | 77.593 | 77.593 | met |
-| Power-down current from VDD and VDDD | at most 1000 | 556.78 | nA | fast | 62.172 | 556.78 | met |
+| Power-down current from VDD and VDDD | at most 1000 | 556.72 | nA | fast | 62.152 | 556.72 | met |
 | Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 | 0.7321 | mV | tt | 0.7321 | 0.7321 | met |
-| Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 | 1.1177 | mV | fast | 0.23095 | 1.1177 | met |
+| Largest output error against 0.5 V plus 20 times the input, over the input and common-mode range | at most 5 | 1.1177 | mV | fast | 0.23094 | 1.1177 | met |
 | Phase margin of the gain-20 loop with the switches held in phase 1, worst of OUT at 0.3, 1.5 and 2.5 V | at least 45 | 71.621 | deg | fast | 71.621 | 74.362 | met |
-| Phase margin of the gain-20 loop with the switches held in phase 2, worst of OUT at 0.3, 1.5 and 2.5 V | at least 45 | 52.393 | deg | fast | 52.393 | 55.108 | met |
+| Phase margin of the gain-20 loop with the switches held in phase 2, worst of OUT at 0.3, 1.5 and 2.5 V | at least 45 | 52.392 | deg | fast | 52.392 | 55.108 | met |
 | Bias start-up from every node at zero to 90% of its final current | at most 10 | 1.1477 | us | slow | 0.91292 | 1.1477 | met |
-| Model against transistors, nominal residual, as a fraction of the larger of 20% and 3 uV | at most 1 | 1.0525 | fraction of band | tt | 1.0525 | 1.0525 | missed, listed in `signoff/pending` |
+| Model against transistors, nominal residual, as a fraction of the larger of 20% and 3 uV | at most 1 | 1.0524 | fraction of band | tt | 1.0524 | 1.0524 | missed, listed in `signoff/pending` |
 | Model against transistors, 5 mV on the whole INN side of the main pair | at most 1 | 1.3769 | fraction of band | tt | 1.3769 | 1.3769 | missed, listed in `signoff/pending` |
-| Model against transistors, 5 mV on the whole NP side of the null pair | at most 1 | 1.7053 | fraction of band | tt | 1.7053 | 1.7053 | missed, listed in `signoff/pending` |
+| Model against transistors, 5 mV on the whole NP side of the null pair | at most 1 | 1.7051 | fraction of band | tt | 1.7051 | 1.7051 | missed, listed in `signoff/pending` |
 | Input noise at 1 kHz, a .noise estimate of the frozen phase | at most 60 | 122.68 | nV/rtHz | fast | 95.754 | 122.68 | missed (stretch) |
 | Self-checking sequencer bench around the reference model, power-down in mid-count included | at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Outputs that are unknown after reset | at most 0 | 0 | outputs | tt | 0 | 0 | met |
@@ -92,16 +92,16 @@ The core's own configuration, `signoff run signoff/ducaz_core.toml`, passes DRC,
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual input offset of the extracted auto-zero core in its gain-20 loop, the error of OUT referred to the input, untrimmed, worst of a fixed-seed mismatch run | at most 100 | 11.994 | uV | slow sample 3 | 0.6086 | 11.994 | met |
+| Residual input offset of the extracted auto-zero core in its gain-20 loop, the error of OUT referred to the input, untrimmed, worst of a fixed-seed mismatch run | at most 100 | 11.964 | uV | slow sample 3 | 0.6091 | 11.964 | met |
 
-The gain network's configuration, `signoff run signoff/ducaz_gain_network.toml`, passes DRC, LVS and extraction of the drawn network. In that run its locked row was left unjudged, because signoff refuses a deck that does not use {vdd} and the network has no supply. The lock now gives the row that reason, and in the fresh-clone CI run of commit c1f2c3c (empty HOME) the network's configuration ended in SIGNOFF PASS. Both rows read the same figure, which the project's row holds to 20 uV. The table gives that run.
+The gain network's configuration, `signoff run signoff/ducaz_gain_network.toml`, passes DRC, LVS and extraction of the drawn network and judges its locked row on the extracted network. Both rows read the same figure, which the project's row holds to 20 uV.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Share of the extracted gain network in the macro's residual input offset, untrimmed, worst of a fixed-seed mismatch run over the sense common-mode range | at most 100 | 12.600 | uV | slow sample 6 | 0.17729 | 12.600 | met |
 | Offset of the drawn network at the pins, 21/20 of V(INP) - V(INN) with OUT at V(REF) + 20 (V(SENSP) - V(SENSN)), SENSN at 0 and 0.3 V (project's row) | at most 20 | 12.600 | uV | slow sample 6 | 0.17729 | 12.600 | met |
 
-The run of commit 6b2efa7 ended in SIGNOFF OPEN for the macro (the three model rows, listed), SIGNOFF PASS for the core and SIGNOFF OPEN for the network (its locked row, then listed), and took 5920 s in all (`make test` 5912 s, of which the macro's specification check 4857 s and its faults 280 s). The run of commit c1f2c3c gave the same figure in every row of the macro and the core, caught the same four faults, and took 2763 s in all, with 17,920 s of user CPU in `make test` (each bench's times are in the design notes, Simulation time). Only a last line of SIGNOFF PASS is signed off, so the macro is not signed off. The four planted faults were caught: the Miller capacitor at a quarter of its area (phase margin row), READY cleared by PD alone (sequencer bench), the bias reference resistor entered at a tenth of its length (start-up row) and the reference switch S6 with its two clock lines crossed (LVS of the core). `signoff/pending` lists the missed noise stretch row and the three model rows. Block figures, design failures and recorded cases are in `doc/design_notes.md`, the review findings in `doc/design_review.rst`, and the datasheet in `doc/datasheet.md`.
+The run of commit 32b16f4 ended in SIGNOFF OPEN for the macro (the three model rows, listed), SIGNOFF PASS for the core and SIGNOFF PASS for the network, and took 3283 s in all, with 21,451 s of user CPU in `make test`, above the 14,400 s aimed at (each bench's times, and those of earlier runs, are in the design notes, Simulation time). Only a last line of SIGNOFF PASS is signed off, so the macro is not signed off. The four planted faults were caught: the Miller capacitor at a quarter of its area (phase margin row), READY cleared by PD alone (sequencer bench), the bias reference resistor entered at a tenth of its length (start-up row) and the reference switch S6 with its two clock lines crossed (LVS of the core). `signoff/pending` lists the missed noise stretch row and the three model rows. Block figures, design failures and recorded cases are in `doc/design_notes.md`, the review findings in `doc/design_review.rst`, and the datasheet in `doc/datasheet.md`.
 
 ## Offset model
 

@@ -35,7 +35,7 @@ The sequencer runs on VDDD from CLK and makes the two phases and READY. The phas
 
 ### Pin currents
 
-The gain network stays connected in power-down, so REF feeds R4 and R3 into SENSP in both states, and when the macro is active OUT feeds R2 and R1 into SENSN. Count these currents in the shunt's and the reference's budgets; the power-down row below counts VDD and VDDD only. Currents are into the pin, averaged over two clock periods, with SENSP at 50 mV and SENSN at 0 V, so OUT sits at 1.5 V; the output ripple is OUT's peak-to-peak swing over the same two periods. Figures from the `supply` bench (extracted core and network) in the fresh-clone CI run of commit 6b2efa7.
+The gain network stays connected in power-down, so REF feeds R4 and R3 into SENSP in both states, and when the macro is active OUT feeds R2 and R1 into SENSN. Count these currents in the shunt's and the reference's budgets; the power-down row below counts VDD and VDDD only. Currents are into the pin, averaged over two clock periods, with SENSP at 50 mV and SENSN at 0 V, so OUT sits at 1.5 V; the output ripple is OUT's peak-to-peak swing over the same two periods. Figures from the `supply` bench (extracted core and network) in the fresh-clone CI run of commit 32b16f4.
 
 | Pin | State | tt | slow | fast | Unit |
 |---|---|---|---|---|---|
@@ -66,7 +66,7 @@ Note that each phase lasts half a clock period, so the clock's duty cycle sets t
 
 ## Electrical characteristics
 
-Each row is a row of the specification, with its limit, and the least, typical and greatest figure over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and over ten fixed-seed mismatch samples at each corner where the row has samples. Typical is the tt figure, or the median of the ten tt samples. Every figure comes from one sign-off run, `signoff run signoff/ducaz.toml` in the fresh-clone CI run of commit 6b2efa7. "Extracted core and network" means that the auto-zero core and the gain network are simulated from their drawn layouts, extracted C only, with the other blocks (bias, phase driver, output stage) from their schematics. The sequencer runs as its gate netlist in Icarus, except in the wake-up and supply current rows, where it runs as transistors of the kit's cells.
+Each row is a row of the specification, with its limit, and the least, typical and greatest figure over the corners tt (3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs), and over ten fixed-seed mismatch samples at each corner where the row has samples. Typical is the tt figure, or the median of the ten tt samples. Every figure comes from one sign-off run, `signoff run signoff/ducaz.toml` in the fresh-clone CI run of commit 32b16f4. "Extracted core and network" means that the auto-zero core and the gain network are simulated from their drawn layouts, extracted C only, with the other blocks (bias, phase driver, output stage) from their schematics. The sequencer runs as its gate netlist in Icarus, except in the wake-up and supply current rows, where it runs as transistors of the kit's cells.
 
 | Parameter | Conditions | Least | Typical | Greatest | Limit | Unit | Source |
 |---|---|---|---|---|---|---|---|
@@ -76,7 +76,7 @@ Each row is a row of the specification, with its limit, and the least, typical a
 | Supply rejection | 13 kHz, 50 mVpp on VDD, referred to the input | 77.8 | 80.0 | 80.1 | at least 40 | dB | extracted core and network |
 | Offset change after a supply step | 100 mV step within 3.0 to 3.6 V | 0.045 | 0.045 | 0.105 | at most 20 | uV | extracted core and network |
 | Active supply current | VDD plus VDDD, clock running, tt only | | 77.6 | | at most 200 | uA | extracted core and network |
-| Power-down supply current | VDD plus VDDD, clock running | 62.2 | 88.0 | 557 | at most 1000 | nA | extracted core and network |
+| Power-down supply current | VDD plus VDDD, clock running | 62.2 | 87.9 | 557 | at most 1000 | nA | extracted core and network |
 | Transfer error | OUT against 0.5 V + 20 (SENSP - SENSN), inputs -10 to 100 mV, SENSN 0 and 0.3 V | 0.231 | 0.732 | 1.12 | at most 5 | mV | extracted core and network |
 | Phase margin, phase 1 held | gain-20 loop, Tian's method, worst of OUT at 0.3, 1.5 and 2.5 V | 71.6 | 73.4 | 74.4 | at least 45 | deg | extracted core and network |
 | Phase margin, phase 2 held | gain-20 loop, Tian's method, worst of OUT at 0.3, 1.5 and 2.5 V | 52.4 | 54.2 | 55.1 | at least 45 | deg | extracted core and network |

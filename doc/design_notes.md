@@ -240,6 +240,22 @@ No macro transient was added: the network's bench is an operating point, and the
 | core_offset (core configuration) | 30 | 86 to 109 | 2833 |
 | network_offset (network configuration) | 30 | 0 to 1 | 20 |
 
+**CI time of commit 32b16f4.** The fresh-clone CI run of commit 32b16f4 took 3283 s in all: `make test` took 3279 s with 21,451 s of user and 114 s of system CPU, of which the macro's specification check 2707 s, its faults 176 s, the core's configuration about 390 s and the network's about 15 s. The user CPU is above the 14,400 s aimed at. The transfer, psrr and supply step runs took three to four times their wall time in the run of commit c1f2c3c, and the offset runs spread from 304 to 1333 s; the cause was not looked into. The wall times below come from each run folder's first and last file times, and the model bench's from its own print.
+
+| Bench | Runs | Wall time of one run (s) | Sum (s) |
+|---|---|---|---|
+| offset | 30 | 304 to 1333 | 23732 |
+| transfer | 3 | 2076 to 2136 | 6312 |
+| psrr | 3 | 2009 to 2085 | 6162 |
+| supply_step | 3 | 1633 to 1756 | 5055 |
+| wake | 3 | 401 to 461 | 1318 |
+| model | 1, ten ngspice runs four at a time | 759 | 2309 of CPU (three macro transients 322 to 324, six core loop decks 192 to 307, noise 8) |
+| supply | 3 | 175 to 196 | 555 |
+| stability | 3 | 102 to 137 | 342 |
+| noise, startup, flow | 7 | 3 to 59 | 177 |
+| core_offset (core configuration) | 30 | 85 to 99 | 2769 |
+| network_offset (network configuration) | 30 | 0 to 1 | 15 |
+
 The fresh-clone CI run before the network was drawn (commit 4884dbd, with the model bench, four faults and the wake bench cut to 80 us) took 2302 s in all: the macro's specification check 1805 s, its faults 198 s and the core's configuration about 290 s. Its runs, eight at a time and each on one thread, took these wall times.
 
 | Bench | Runs | Wall time of one run (s) | Sum (s) |
