@@ -239,10 +239,10 @@ proc amplifier {p ox oy size map} {
     # The null's sink rows reach more than 20 um from the ring (LU.b), so a
     # thick-oxide tap runs up the gap between the two middle columns, inside
     # the rows' ThickGateOx, and its Metal1 joins the ring at the top.
-    set gx [expr {$sx + ($sink_units / 2 - 1) * ($ws + 1.2) + $ws / 2 + 0.6}]
-    rect hvptap [expr {$gx - 0.3}] $sinkbottom [expr {$gx + 0.3}] [expr {$top - 0.6}]
-    rect hvptapc [expr {$gx - 0.15}] [expr {$sinkbottom + 0.15}] [expr {$gx + 0.15}] [expr {$top - 0.75}]
-    rect m1 [expr {$gx - 0.25}] [expr {$sinkbottom + 0.05}] [expr {$gx + 0.25}] [expr {$nt - 0.05}]
+    set cx [expr {$sx + ($sink_units / 2 - 1) * ($ws + 1.2) + $ws / 2 + 0.6}]
+    rect hvptap [expr {$cx - 0.3}] $sinkbottom [expr {$cx + 0.3}] [expr {$top - 0.6}]
+    rect hvptapc [expr {$cx - 0.15}] [expr {$sinkbottom + 0.15}] [expr {$cx + 0.15}] [expr {$top - 0.75}]
+    rect m1 [expr {$cx - 0.25}] [expr {$sinkbottom + 0.05}] [expr {$cx + 0.25}] [expr {$nt - 0.05}]
     strap VSS [expr {$oy + 0.3}] [expr {$X + $nx1 + 0.15}] [expr {$X + $nx2 - 0.15}]
     strap VSS [expr {$nt - 0.3}] [expr {$X + $nx1 + 0.15}] [expr {$X + $nx2 - 0.15}]
 

@@ -111,7 +111,7 @@ The `model` bench runs the core in its gain-20 loop, driven by the phase driver,
 
 ## Layout
 
-The core is drawn by `layout/ducaz_core.tcl`, which places the kit's devices and wires them by hand. It measures 152.6 um by 269.0 um (41,049 um2). The hold capacitors form a 2 by 2 array at the bottom, with Cm1 beside Cm2 and Cn1 beside Cn2, and no phase line runs over them. Above them a Metal3 channel carries the phase lines between VSS shields, then the switch row, with S3, S4, S5 and S6 in one cluster under the null output, and the two amplifiers on top, each primary pair a common-centroid cross-quad with end dummies inside its own guard rings. Tap strips cross each amplifier's PMOS well, and a thick-oxide substrate tap runs up the middle of each amplifier's fold sinks, between the two middle columns, so that no part of an active area lies more than 20 um from a tie of its well or of the substrate. This was measured in KLayout, outside the sign-off, by growing the ties 20 um, since the kit's deck in the sign-off passes an active shape that touches a grown tie anywhere along it. The null output runs on Metal4, which no phase line uses. All ports are labelled on Metal3 at the cell edge: INP, INN and VAZ on the right beside the switch row, the others on the left.
+The core is drawn by `layout/ducaz_core.tcl`, which places the kit's devices and wires them by hand. It measures 152.6 um by 269.0 um (41,049 um2). The hold capacitors form a 2 by 2 array at the bottom, with Cm1 beside Cm2 and Cn1 beside Cn2, and no phase line runs over them. Above them a Metal3 channel carries the phase lines between VSS shields, then the switch row, with S3, S4, S5 and S6 in one cluster under the null output, and the two amplifiers on top, each primary pair a common-centroid cross-quad with end dummies inside its own guard rings. Tap strips cross each amplifier's PMOS well, and a thick-oxide substrate tap runs up the middle of each amplifier's fold sinks, between the two middle columns, so that no part of an active area lies more than 20 um from a tie of its well or of the substrate. This was measured on the GDS of commit 32b16f4 in KLayout, outside the sign-off, by growing the ties 20 um, since the kit's deck in the sign-off passes an active shape that touches a grown tie anywhere along it. The null output runs on Metal4, which no phase line uses. All ports are labelled on Metal3 at the cell edge: INP, INN and VAZ on the right beside the switch row, the others on the left.
 
 ![Core layout](doc/ducaz_core_layout.png)
 

@@ -77,6 +77,8 @@ The coupling of each hold net, in aF, from `signoff extract signoff/ducaz_core.t
 
 What each hold net still sees of a phase net is now the gate overlap of the switches on it (S3 for CN1, S4 for CN2, S5 for CM1, S6 for CM2, S7 and S8 for RST). The coupling of CM2 and CN2 to VAZ is the source and drain of S6 and S4 themselves, which join them to VAZ. The pair coupling of 13 fF within the Cm and the Cn pair is the two top plates' edges side by side, the same for both pairs, and the coupling across the pairs fell from 4.6 to 7.6 fF to at most 0.5 fF. INP still sees CM2 three times more than CM1 (0.33 against 0.10 fF), down from 0.77 against 0.19 fF. DRC and LVS of the core pass (`signoff run signoff/ducaz_core.toml --only drc,lvs,pex`).
 
+**Fold sinks far from a substrate tie.** The null's four sink rows of L = 12 um units stand 41 um tall inside one ptap ring, so the middle of its second row, two 6.6 by 0.8 um parts of N+ active, lay just over 20 um from the ring on three sides (LU.b). The kit's deck in the sign-off passed it, because it flags only an N+ active shape that no grown tie touches anywhere. A thick-oxide ptap now runs up the 1.2 um gap between the two middle sink columns of each amplifier, with its Metal1 joined to the ring at the top. On the GDS of commit 32b16f4, N+ active in PWell less the ptap grown 20 um (40 steps of 0.5 um, as the kit's deck grows it) leaves nothing, against those two parts on the GDS of commit 67e0242; the same test of P+ active in NWell against the ntap leaves nothing on either. The test is a KLayout script run outside the project.
+
 ## Gain network
 
 **Ratio error set by R1 and R3.** With R1 and R3 at 4 units each against 20 units for R2 and R4, R1 and R3 carried 83% of the ratio error's variance, and one network draw missed the stretch offset row at every corner, because the seeds repeat there. R1 and R3 are now five parallel strings of five units, 25 units each, at the unit of R2 and R4 (rppd, w 4 um, l 154 um, about 9.9 kOhm at tt).
@@ -240,7 +242,7 @@ No macro transient was added: the network's bench is an operating point, and the
 | core_offset (core configuration) | 30 | 86 to 109 | 2833 |
 | network_offset (network configuration) | 30 | 0 to 1 | 20 |
 
-**CI time of commit 32b16f4.** The fresh-clone CI run of commit 32b16f4 took 3283 s in all: `make test` took 3279 s with 21,451 s of user and 114 s of system CPU, of which the macro's specification check 2707 s, its faults 176 s, the core's configuration about 390 s and the network's about 15 s. The user CPU is above the 14,400 s aimed at. The transfer, psrr and supply step runs took three to four times their wall time in the run of commit c1f2c3c, and the offset runs spread from 304 to 1333 s; the cause was not looked into. The wall times below come from each run folder's first and last file times, and the model bench's from its own print.
+**CI time of commit 32b16f4.** The fresh-clone CI run of commit 32b16f4 took 3283 s in all: `make test` took 3279 s with 21,451 s of user and 114 s of system CPU, of which the macro's specification check 2707 s, its faults 176 s, the core's configuration about 390 s and the network's about 15 s. The user CPU is above the 14,400 s aimed at. The transfer, psrr and supply step runs took three to four times their wall time in the run of commit c1f2c3c, and the offset runs spread from 304 to 1333 s; the cause was not looked into. The wall times below come from each run folder's first and last file times, and bound each run's CPU seconds from above, since every run is one ngspice thread; the model bench prints its own CPU seconds.
 
 | Bench | Runs | Wall time of one run (s) | Sum (s) |
 |---|---|---|---|
