@@ -101,7 +101,7 @@ The gain network's configuration, `signoff run signoff/ducaz_gain_network.toml`,
 | Share of the extracted gain network in the macro's residual input offset, untrimmed, worst of a fixed-seed mismatch run over the sense common-mode range | at most 100 | 12.600 | uV | slow sample 6 | 0.17729 | 12.600 | met |
 | Offset of the drawn network at the pins, 21/20 of V(INP) - V(INN) with OUT at V(REF) + 20 (V(SENSP) - V(SENSN)), SENSN at 0 and 0.3 V (project's row) | at most 20 | 12.600 | uV | slow sample 6 | 0.17729 | 12.600 | met |
 
-The run of commit 32b16f4 ended in SIGNOFF OPEN for the macro (the three model rows, listed), SIGNOFF PASS for the core and SIGNOFF PASS for the network, and took 3283 s in all, with 21,451 s of user CPU in `make test`, above the 14,400 s aimed at (each bench's times, and those of earlier runs, are in the design notes, Simulation time). Only a last line of SIGNOFF PASS is signed off, so the macro is not signed off. The four planted faults were caught: the Miller capacitor at a quarter of its area (phase margin row), READY cleared by PD alone (sequencer bench), the bias reference resistor entered at a tenth of its length (start-up row) and the reference switch S6 with its two clock lines crossed (LVS of the core). `signoff/pending` lists the missed noise stretch row and the three model rows. Block figures, design failures and recorded cases are in `doc/design_notes.md`, the review findings in `doc/design_review.rst`, and the datasheet in `doc/datasheet.md`.
+The run of commit 32b16f4 ended in SIGNOFF OPEN for the macro (the three model rows, listed), SIGNOFF PASS for the core and SIGNOFF PASS for the network, and took 3283 s in all, with 21,451 s of user CPU in `make test`, above the 14,400 s aimed at (each bench's times, and those of earlier runs, are in the design notes, Simulation time). The run of commit 67469ee, whose core has the same geometry, gave the same figure in every row of the three configurations, caught the same faults and took 3437 s, with 22,842 s of user CPU in `make test`. Only a last line of SIGNOFF PASS is signed off, so the macro is not signed off. The four planted faults were caught: the Miller capacitor at a quarter of its area (phase margin row), READY cleared by PD alone (sequencer bench), the bias reference resistor entered at a tenth of its length (start-up row) and the reference switch S6 with its two clock lines crossed (LVS of the core). `signoff/pending` lists the missed noise stretch row and the three model rows. Block figures, design failures and recorded cases are in `doc/design_notes.md`, the review findings in `doc/design_review.rst`, and the datasheet in `doc/datasheet.md`.
 
 ## Offset model
 

@@ -258,6 +258,22 @@ No macro transient was added: the network's bench is an operating point, and the
 | core_offset (core configuration) | 30 | 85 to 99 | 2769 |
 | network_offset (network configuration) | 30 | 0 to 1 | 15 |
 
+**CI time of commit 67469ee.** The fresh-clone CI run of commit 67469ee, whose core GDS has the same geometry as that of commit 32b16f4, gave the same figure in every row of the three configurations and caught the same four faults. It took 3437 s in all: `make test` took 3432 s with 22,842 s of user and 122 s of system CPU, of which the macro's specification check 2841 s, its faults 188 s, the core's configuration about 390 s and the network's about 16 s. The user CPU is above the 14,400 s aimed at. The wall times are taken as for commit 32b16f4.
+
+| Bench | Runs | Wall time of one run (s) | Sum (s) |
+|---|---|---|---|
+| offset | 30 | 357 to 1574 | 29766 |
+| transfer | 3 | 2296 to 2358 | 7004 |
+| psrr | 3 | 2242 to 2322 | 6847 |
+| supply_step | 3 | 1874 to 1981 | 5759 |
+| wake | 3 | 392 to 444 | 1260 |
+| model | 1, ten ngspice runs four at a time | 658 | 1988 of CPU (three macro transients 285 to 294, six core loop decks 159 to 267, noise 6) |
+| supply | 3 | 177 to 210 | 571 |
+| stability | 3 | 102 to 133 | 338 |
+| noise, startup, flow | 7 | 2 to 59 | 173 |
+| core_offset (core configuration) | 30 | 78 to 111 | 2772 |
+| network_offset (network configuration) | 30 | 0 to 1 | 16 |
+
 The fresh-clone CI run before the network was drawn (commit 4884dbd, with the model bench, four faults and the wake bench cut to 80 us) took 2302 s in all: the macro's specification check 1805 s, its faults 198 s and the core's configuration about 290 s. Its runs, eight at a time and each on one thread, took these wall times.
 
 | Bench | Runs | Wall time of one run (s) | Sum (s) |
